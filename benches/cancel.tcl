@@ -1,0 +1,98 @@
+#!/usr/bin/env tclsh
+# Cancellation bench
+
+source [file join [file dirname [info script]] top.tcl]
+source [file join [file dirname [info script]] preset.tcl]
+
+set interferer 1.6e9
+set desired 1.3e9
+set upper 1.9e9
+set tones [list $interferer -35 $desired -60 $upper -60]
+set settle 800e-9
+set window 200e-9
+set step 10e-12
+set firstTrim 4
+set secondTrim 11
+
+top::setup
+set vdd $top::vdd
+set saves {v(out_p) v(out_n) v(xk.tankp) v(xk.tankn) v(vtune) i(vdd)}
+
+# Find the code and vtune of 1.60 GHz from free-running runs
+lassign [preset::find $interferer] code vtune
+puts [format "preset: code %d, vtune %.3f V" $code $vtune]
+
+# Measure the interferer with the injection path off
+set stop [expr {100e-9 + $window}]
+set plot [top::run reference [dict create bank $code gain 0 aux_en 0 osc_en 0 sense 0 preset 0 \
+    tones $tones stop $stop step $step save $saves]]
+set out [top::differential $plot out_p out_n]
+set time [raw::vector $plot time]
+set start [expr {$stop - $window}]
+set main [tone::amplitude $time $out $interferer $start $stop]
+puts [format "reference: interferer %.3f mV at the output, desired %.3f mV" \
+    [expr {1e3 * [tone::magnitude $main]}] [expr {1e3 * [tone::magnitude [tone::amplitude $time $out $desired $start $stop]]}]]
+
+# Run locked at one gain code and check the lock before any DFT
+proc locked_run {gain} {
+    global code vtune tones settle window step saves interferer main results
+    if {[dict exists $results $gain]} {
+        return [dict get $results $gain]
+    }
+    set stop [expr {$settle + $window}]
+    set plot [top::run locked_$gain [dict create bank $code gain $gain aux_en 1 osc_en 1 sense 1 preset 0 \
+        tones $tones stop $stop step $step save $saves ic [preset::initial $vtune]]]
+    set time [raw::vector $plot time]
+    set start [expr {$stop - $window}]
+    set tank [top::differential $plot xk.tankp xk.tankn]
+    set check [tone::lock_check $time $tank [raw::vector $plot v(vtune)] $interferer $start $stop]
+    puts [format "locked_%d: period error %.2e, vtune span %.2f mV" $gain [dict get $check period_error] [expr {1e3 * [dict get $check vtune_span]}]]
+    if {![dict get $check locked]} {
+        error "the oscillator did not lock at gain code $gain, so no figure is printed"
+    }
+    set out [top::differential $plot out_p out_n]
+    set residual [tone::amplitude $time $out $interferer $start $stop]
+    dict set results $gain [dict create plot $plot start $start stop $stop residual $residual ratio [figures::ratio $residual $main]]
+    return [dict get $results $gain]
+}
+set results [dict create]
+
+# Trim from the complex residual of two locked runs
+set first [locked_run $firstTrim]
+set second [locked_run $secondTrim]
+set trim [figures::trim_code $firstTrim [dict get $first ratio] $secondTrim [dict get $second ratio]]
+set chosen [dict get $trim code]
+puts [format "trim: code %d (exact %.2f)" $chosen [dict get $trim exact]]
+
+# Suppression at the chosen code and both neighbours
+foreach gain [list [expr {$chosen - 1}] $chosen [expr {$chosen + 1}]] {
+    if {$gain < 0 || $gain > 15} {
+        continue
+    }
+    set run [locked_run $gain]
+    set suppression($gain) [figures::suppression_db [tone::magnitude $main] [tone::magnitude [dict get $run residual]]]
+    puts [format "code %d: suppression %.2f dB" $gain $suppression($gain)]
+}
+
+# Figures of the chosen code
+set run [locked_run $chosen]
+set plot [dict get $run plot]
+set time [raw::vector $plot time]
+set out [top::differential $plot out_p out_n]
+set start [dict get $run start]
+set stop [dict get $run stop]
+set emf [expr {2 * [top::emf_per_side -60]}]
+set supply [lmap current [raw::vector $plot i(vdd)] {expr {-$current}}]
+lassign [tone::window $time $supply $start $stop] cutTimes cutSupply
+
+puts "suppression_db = [format %.3f $suppression($chosen)]"
+foreach gain [list [expr {$chosen - 1}] [expr {$chosen + 1}]] name {suppression_below_db suppression_above_db} {
+    if {[info exists suppression($gain)]} {
+        puts "$name = [format %.3f $suppression($gain)]"
+    }
+}
+puts "gain_1p3_db = [format %.3f [figures::gain_db [tone::magnitude [tone::amplitude $time $out $desired $start $stop]] $emf]]"
+puts "gain_1p9_db = [format %.3f [figures::gain_db [tone::magnitude [tone::amplitude $time $out $upper $start $stop]] $emf]]"
+puts "power_mw = [format %.3f [expr {1e3 * $vdd * [tone::mean $cutTimes $cutSupply]}]]"
+puts "trim_code = $chosen"
+puts "locked = 1"

@@ -1,0 +1,167 @@
+# Transient runs of the whole macro
+
+source [file join [file dirname [info script]] .. meas figures.tcl]
+
+namespace eval top {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable pi [expr {acos(-1)}]
+    variable vdd 1.8
+    variable folder .
+    variable header {}
+    variable netlist {}
+    variable bankUnits 15
+    variable gainBits 4
+}
+
+# Read the corner from the sign-off environment
+proc top::setup {} {
+    variable vdd
+    variable folder
+    variable header
+    variable netlist
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set: run this bench through signoff sim or signoff run"
+        }
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    set folder $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    puts "corner $::env(SIGNOFF_CORNER), vdd $vdd V, folder $folder"
+}
+
+# Source amplitude per side for a level in dBm into 100 ohm differential
+proc top::emf_per_side {dbm} {
+    set watts [expr {1e-3 * pow(10, $dbm / 10.0)}]
+    return [expr {0.5 * sqrt(8 * 100.0 * $watts)}]
+}
+
+# A control pin driven through 500 ohm with 100 ps edges
+proc top::control {name steps} {
+    variable vdd
+    set points {}
+    set level [expr {[lindex $steps 1] ? $vdd : 0}]
+    lappend points 0 $level
+    foreach {time bit} [lrange $steps 2 end] {
+        set next [expr {$bit ? $vdd : 0}]
+        lappend points [format %.4g $time] $level [format %.4g [expr {$time + 100e-12}]] $next
+        set level $next
+    }
+    return "V$name drive_$name 0 pwl([join $points { }])\nR$name drive_$name $name 500\n"
+}
+
+# Write and run one deck of the whole macro
+#   settings: dict of bank, gain, aux_en, osc_en, sense, preset (each a value or a list time bit ...),
+#   tones (list of frequency dBm), vtune (a held level or empty), ic (node value ...), stop, step, save
+proc top::run {name settings} {
+    variable root
+    variable vdd
+    variable folder
+    variable header
+    variable netlist
+    variable bankUnits
+    variable gainBits
+
+    set deck "* kaplock run $name\n"
+    append deck ".include \"$header\"\n.include \"$netlist\"\n.include \"$root/spice/kaplock.spice\"\n"
+    append deck "Vdd vdd 0 {vdd}\n"
+    append deck "* bench reference current into the macro\nIbias vdd ibias 50u\n"
+
+    # RF source, 100 ohm differential through the off-chip balun
+    set tones [expr {[dict exists $settings tones] ? [dict get $settings tones] : {}}]
+    set plus {}
+    foreach {frequency dbm} $tones {
+        set amplitude [top::emf_per_side $dbm]
+        lappend plus "$amplitude*sin(6.283185307*$frequency*time)"
+    }
+    if {[llength $plus]} {
+        append deck "Bsp emf_p 0 v = [join $plus { + }]\n"
+        append deck "Bsn emf_n 0 v = -([join $plus { + }])\n"
+    } else {
+        append deck "Vsp emf_p 0 0\nVsn emf_n 0 0\n"
+    }
+    append deck "Rsp emf_p balun_p 50\nRsn emf_n balun_n 50\n"
+    append deck "Cbp balun_p rf_inp 100p\nCbn balun_n rf_inn 100p\n"
+    append deck "* pad capacitance\nCpp rf_inp 0 150f\nCpn rf_inn 0 150f\n"
+
+    # Mixer load
+    append deck "Rload out_p out_n 2k\nClp out_p 0 250f\nCln out_n 0 250f\n"
+
+    # Control words
+    set bank [dict get $settings bank]
+    for {set unit 0} {$unit < $bankUnits} {incr unit} {
+        if {[dict exists $settings bank_steps $unit]} {
+            append deck [top::control bank$unit [dict get $settings bank_steps $unit]]
+        } else {
+            append deck [top::control bank$unit [list 0 [expr {$unit < $bank}]]]
+        }
+    }
+    set gain [dict get $settings gain]
+    for {set bit 0} {$bit < $gainBits} {incr bit} {
+        append deck [top::control gain$bit [list 0 [expr {($gain >> $bit) & 1}]]]
+    }
+    foreach pin {aux_en osc_en sense preset} {
+        set steps [dict get $settings $pin]
+        if {[llength $steps] == 1} {
+            set steps [list 0 $steps]
+        }
+        append deck [top::control $pin $steps]
+    }
+
+    # vtune held by the bench, or left to the loop
+    if {[dict exists $settings vtune] && [dict get $settings vtune] ne ""} {
+        append deck "Vhold vtune 0 pwl([dict get $settings vtune])\n"
+    }
+
+    set words [list rf_inp rf_inn out_p out_n vdd 0 ibias aux_en osc_en sense]
+    for {set bit 0} {$bit < $gainBits} {incr bit} {
+        lappend words gain$bit
+    }
+    for {set unit 0} {$unit < $bankUnits} {incr unit} {
+        lappend words bank$unit
+    }
+    append deck "Xk [join $words { }] preset vtune flag_hi flag_lo kaplock\n"
+    append deck "Cflag_hi flag_hi 0 10f\nCflag_lo flag_lo 0 10f\n"
+
+    if {[dict exists $settings ic]} {
+        append deck ".ic [join [lmap {node value} [dict get $settings ic] {string cat v( $node )= $value}] { }]\n"
+    }
+    append deck ".save [join [dict get $settings save] { }]\n"
+    append deck ".options method=gear maxord=2\n"
+    append deck ".tran [dict get $settings step] [dict get $settings stop] 0 [dict get $settings step]\n.end\n"
+
+    set path [file join $folder $name.sp]
+    set raw [file join $folder $name.raw]
+    set log [file join $folder $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    file delete $raw
+
+    puts "running $name"
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b -r $raw $path >& $log} message]} {
+        error "ngspice failed on $name ($message); see $log"
+    }
+    top::check_log $log
+    puts [format "  %s took %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return [raw::plot [raw::read_file $raw] tran]
+}
+
+# Refuse a log that reports an error or a failed operating point
+proc top::check_log {log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?m)^\s*Error} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*ERROR}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice reported '$line'; see $log"
+        }
+    }
+}
+
+# Differential waveform of two saved nodes
+proc top::differential {plot plus minus} {
+    return [raw::difference [raw::vector $plot v($plus)] [raw::vector $plot v($minus)]]
+}

@@ -1,0 +1,175 @@
+# Tones, periods and the lock check
+
+namespace eval tone {
+    variable pi [expr {acos(-1)}]
+}
+
+# Cut a waveform to a window, with values interpolated at its edges
+proc tone::window {times values start stop} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a waveform needs two or more points and one value for each time"
+    }
+    if {$stop <= $start} {
+        error "the window from $start to $stop is empty"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "the window from $start to $stop lies outside the run ([lindex $times 0] to [lindex $times end])"
+    }
+    set cutTimes {}
+    set cutValues {}
+    set previousTime {}
+    foreach time $times value $values {
+        if {$previousTime ne "" && $time > $previousTime} {
+            foreach edge [list $start $stop] {
+                if {$previousTime < $edge && $time > $edge} {
+                    lappend cutTimes $edge
+                    lappend cutValues [expr {$previousValue + ($value - $previousValue) * ($edge - $previousTime) / ($time - $previousTime)}]
+                }
+            }
+        }
+        if {$time >= $start && $time <= $stop && ($previousTime eq "" || $time > $previousTime)} {
+            lappend cutTimes $time
+            lappend cutValues $value
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return [list $cutTimes $cutValues]
+}
+
+# Complex amplitude of one tone over a window (A cos(wt + p) gives A, p)
+proc tone::amplitude {times values frequency start stop} {
+    variable pi
+    lassign [tone::window $times $values $start $stop] times values
+    set omega [expr {2 * $pi * $frequency}]
+
+    # Integrate the piecewise-linear waveform against exp(-jwt) exactly
+    set real 0.0
+    set imaginary 0.0
+    set first 1
+    foreach time $times value $values {
+        set cosine [expr {cos($omega * $time)}]
+        set sine [expr {-sin($omega * $time)}]
+        if {!$first} {
+            set slope [expr {($value - $lastValue) / ($time - $lastTime)}]
+            set real [expr {$real + $slope * ($cosine - $lastCosine) / ($omega * $omega)}]
+            set imaginary [expr {$imaginary + $slope * ($sine - $lastSine) / ($omega * $omega)}]
+        } else {
+            set startCosine $cosine
+            set startSine $sine
+            set startValue $value
+        }
+        set first 0
+        lassign [list $time $value $cosine $sine] lastTime lastValue lastCosine lastSine
+    }
+
+    # Add the boundary term j/w (v E) from start to stop
+    set boundaryReal [expr {$lastValue * $lastCosine - $startValue * $startCosine}]
+    set boundaryImaginary [expr {$lastValue * $lastSine - $startValue * $startSine}]
+    set real [expr {$real - $boundaryImaginary / $omega}]
+    set imaginary [expr {$imaginary + $boundaryReal / $omega}]
+
+    set scale [expr {2.0 / ($stop - $start)}]
+    return [list [expr {$real * $scale}] [expr {$imaginary * $scale}]]
+}
+
+# Magnitude and phase in degrees of a complex pair
+proc tone::magnitude {pair} {
+    lassign $pair real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+proc tone::phase_deg {pair} {
+    variable pi
+    lassign $pair real imaginary
+    return [expr {atan2($imaginary, $real) * 180.0 / $pi}]
+}
+
+# Times of rising zero crossings within a window
+proc tone::rising_crossings {times values start stop} {
+    lassign [tone::window $times $values $start $stop] times values
+    set mean [tone::mean $times $values]
+    set crossings {}
+    set lastTime {}
+    foreach time $times value $values {
+        set value [expr {$value - $mean}]
+        if {$lastTime ne "" && $lastValue < 0 && $value >= 0} {
+            lappend crossings [expr {$lastTime + ($time - $lastTime) * (-$lastValue) / ($value - $lastValue)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return $crossings
+}
+
+# Time average of a waveform over its span
+proc tone::mean {times values} {
+    set area 0.0
+    set lastTime {}
+    foreach time $times value $values {
+        if {$lastTime ne ""} {
+            set area [expr {$area + 0.5 * ($value + $lastValue) * ($time - $lastTime)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# Mean period from rising crossings over a window
+proc tone::period {times values start stop} {
+    set crossings [tone::rising_crossings $times $values $start $stop]
+    if {[llength $crossings] < 3} {
+        error "fewer than three crossings from $start to $stop, so the waveform has no period there"
+    }
+    return [expr {([lindex $crossings end] - [lindex $crossings 0]) / ([llength $crossings] - 1)}]
+}
+
+# Share of the window's AC power that lies in one tone
+proc tone::purity {times values frequency start stop} {
+    set amplitude [tone::magnitude [tone::amplitude $times $values $frequency $start $stop]]
+    lassign [tone::window $times $values $start $stop] cutTimes cutValues
+    set mean [tone::mean $cutTimes $cutValues]
+    set squares {}
+    foreach value $cutValues {
+        lappend squares [expr {($value - $mean) ** 2}]
+    }
+    set power [tone::mean $cutTimes $squares]
+    if {$power <= 0} {
+        error "the waveform is constant from $start to $stop"
+    }
+    return [expr {0.5 * $amplitude * $amplitude / $power}]
+}
+
+# Lock check: period over the window and each half, and a still vtune
+proc tone::lock_check {times tank vtune frequency start stop {tolerance 1e-4} {drift 2e-3}} {
+    set reference [expr {1.0 / $frequency}]
+    set middle [expr {0.5 * ($start + $stop)}]
+    set worst 0.0
+    foreach {from to} [list $start $stop $start $middle $middle $stop] {
+        set error [expr {abs([tone::period $times $tank $from $to] / $reference - 1.0)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    lassign [tone::window $times $vtune $start $stop] -> cut
+    set span [expr {[tcl::mathfunc::max {*}$cut] - [tcl::mathfunc::min {*}$cut]}]
+    set locked [expr {$worst <= $tolerance && $span <= $drift}]
+    return [dict create locked $locked period_error $worst vtune_span $span]
+}
+
+# Peak amplitude from the extremes of a window
+proc tone::envelope_at {times values start stop} {
+    lassign [tone::window $times $values $start $stop] -> cut
+    return [expr {0.5 * ([tcl::mathfunc::max {*}$cut] - [tcl::mathfunc::min {*}$cut])}]
+}
+
+# First time the magnitude of a waveform reaches a level
+proc tone::first_reaching {times values level} {
+    foreach time $times value $values {
+        if {abs($value) >= $level} {
+            return $time
+        }
+    }
+    error "the waveform never reaches $level"
+}

@@ -1,0 +1,202 @@
+#!/usr/bin/env tclsh
+# Measurement tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root meas figures.tcl]
+
+set cases [file join $root tests cases]
+set work [file join $root build tests]
+file mkdir $work
+set passed 0
+set failed 0
+set misses {}
+
+# Cases that fail today and are kept as listed misses
+set listed {}
+
+proc check {name script} {
+    global passed failed misses listed
+    if {[catch {uplevel 1 $script} message]} {
+        if {$name in $listed} {
+            puts "MISS $name: $message"
+            lappend misses $name
+        } else {
+            puts "FAIL $name: $message"
+            incr failed
+        }
+    } else {
+        puts "PASS $name"
+        incr passed
+    }
+}
+
+proc expect_near {what value wanted tolerance} {
+    if {![string is double -strict $value] || abs($value - $wanted) > $tolerance} {
+        error "$what is $value, wanted $wanted within $tolerance"
+    }
+}
+
+proc expect_error {what script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "$what gave no error"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "$what failed for another reason: $message"
+    }
+}
+
+# Simulate one case deck to a raw file
+proc simulate {name} {
+    global cases work
+    set raw [file join $work $name.raw]
+    file delete $raw
+    if {[catch {exec ngspice -b -r $raw [file join $cases $name.sp] >& [file join $work $name.log]} message]} {
+        error "ngspice failed on $name: $message"
+    }
+    return [raw::plot [raw::read_file $raw] tran]
+}
+
+puts "simulating the synthetic cases"
+set twoTone [simulate two_tone]
+set beat [simulate beat]
+set offset [simulate offset]
+set drift [simulate drift]
+set growing [simulate startup]
+set time [raw::vector $twoTone time]
+set wave [raw::vector $twoTone v(a)]
+
+# Two-tone amplitudes, phase and ratio
+check two_tone_amplitude {
+    set interferer [tone::amplitude $time $wave 1.6e9 10e-9 40e-9]
+    expect_near "1.6 GHz amplitude" [tone::magnitude $interferer] 0.1 1e-4
+    expect_near "1.6 GHz phase" [tone::phase_deg $interferer] -60.0 0.2
+}
+check two_tone_ratio {
+    set interferer [tone::magnitude [tone::amplitude $time $wave 1.6e9 10e-9 40e-9]]
+    set desired [tone::magnitude [tone::amplitude $time $wave 1.3e9 10e-9 40e-9]]
+    expect_near "suppression" [figures::suppression_db $interferer $desired] 18.0618 0.01
+    expect_near "reversed suppression" [figures::suppression_db $desired $interferer] -18.0618 0.01
+}
+check gain_half_emf {
+    expect_near "gain" [figures::gain_db 0.05 0.02] 13.9794 1e-3
+}
+check window_outside_run {
+    expect_error "a window past the run" {tone::amplitude $time $wave 1.6e9 30e-9 50e-9} "*outside the run*"
+}
+
+# Lock check
+check lock_refuses_strong_second_tone {
+    # a 1.3 GHz tone 18 dB down moves the crossings by far more than 1e-4 of a period
+    set result [tone::lock_check $time $wave [raw::vector $twoTone v(vtune)] 1.6e9 10e-9 40e-9]
+    if {[dict get $result locked]} {
+        error "a tank with a second tone 18 dB down passed the lock check: $result"
+    }
+}
+check lock_refuses_beat {
+    set times [raw::vector $beat time]
+    set result [tone::lock_check $times [raw::vector $beat v(a)] [raw::vector $beat v(vtune)] 1.6e9 200e-9 450e-9]
+    if {[dict get $result locked]} {
+        error "two equal tones 4 MHz apart passed the lock check: $result"
+    }
+}
+check lock_offset_tone {
+    set times [raw::vector $offset time]
+    set result [tone::lock_check $times [raw::vector $offset v(a)] [raw::vector $offset v(vtune)] 1.6e9 100e-9 400e-9]
+    if {[dict get $result locked]} {
+        error "a tone 1.25e-4 off passed the lock check: $result"
+    }
+    set result [tone::lock_check $times [raw::vector $offset v(a)] [raw::vector $offset v(vtune)] 1.6002e9 100e-9 400e-9]
+    if {![dict get $result locked]} {
+        error "the same tone failed against its own frequency: $result"
+    }
+}
+check lock_refuses_drift {
+    set times [raw::vector $drift time]
+    set result [tone::lock_check $times [raw::vector $drift v(a)] [raw::vector $drift v(vtune)] 1.6e9 100e-9 400e-9]
+    if {[dict get $result locked]} {
+        error "a vtune moving 7.5 mV passed the lock check: $result"
+    }
+}
+check purity {
+    set times [raw::vector $beat time]
+    expect_near "purity of two equal tones" [tone::purity $times [raw::vector $beat v(a)] 1.6e9 200e-9 450e-9] 0.5 0.05
+}
+
+# Start-up of a growing tone
+check startup_known_answer {
+    set times [raw::vector $growing time]
+    set wave [raw::vector $growing v(a)]
+    set final [tone::envelope_at $times $wave 380e-9 400e-9]
+    expect_near "final amplitude" $final 0.3 0.002
+    expect_near "90% time" [tone::first_reaching $times $wave [expr {0.9 * $final}]] 115.1e-9 0.7e-9
+}
+check startup_never_reached {
+    set times [raw::vector $growing time]
+    expect_error "a level above the peak" {tone::first_reaching $times [raw::vector $growing v(a)] 0.5} "*never reaches*"
+}
+
+# Tuning: worst of unequal codes, thresholds given in both orders
+check tuning_known_answer {
+    set ranges {0 {1.80e9 1.86e9} 1 {1.77e9 1.81e9} 2 {1.74e9 1.785e9}}
+    set result [figures::tuning $ranges]
+    expect_near "f_min" [dict get $result f_min] 1.74e9 1
+    expect_near "f_max" [dict get $result f_max] 1.86e9 1
+    expect_near "overlap" [dict get $result overlap] 0.01e9 1
+}
+check tuning_both_orders {
+    set ranges {0 {1.86e9 1.80e9} 1 {1.81e9 1.77e9} 2 {1.785e9 1.74e9}}
+    expect_near "overlap" [dict get [figures::tuning $ranges] overlap] 0.01e9 1
+    set ranges {0 {1.80e9 1.86e9} 1 {1.785e9 1.81e9} 2 {1.74e9 1.79e9}}
+    expect_near "overlap with the worst pair first" [dict get [figures::tuning $ranges] overlap] 0.005e9 1
+}
+check tuning_gap_is_negative {
+    set ranges {0 {1.80e9 1.86e9} 1 {1.75e9 1.79e9}}
+    expect_near "overlap" [dict get [figures::tuning $ranges] overlap] -0.01e9 1
+}
+
+# Trim code from two locked residuals
+check trim_known_answer {
+    # copy at -3 dB with code 4 and +1.2 dB with code 12, so 0 dB lies at code 9.71
+    set low [expr {pow(10, -3.0 / 20)}]
+    set high [expr {pow(10, 1.2 / 20)}]
+    set result [figures::trim_code 4 [list [expr {1 - $low}] 0] 12 [list [expr {1 - $high}] 0]]
+    expect_near "exact code" [dict get $result exact] 9.714 0.01
+    expect_near "code" [dict get $result code] 10 0
+    set result [figures::trim_code 12 [list [expr {1 - $high}] 0] 4 [list [expr {1 - $low}] 0]]
+    expect_near "exact code, runs in the other order" [dict get $result exact] 9.714 0.01
+}
+check trim_with_phase {
+    # a copy of unit size rotated by 20 degrees still has a level of 0 dB
+    set angle [expr {20 * acos(-1) / 180}]
+    set first [list [expr {1 - cos($angle)}] [expr {-sin($angle)}]]
+    set second [list [expr {1 - 1.5 * cos($angle)}] [expr {-1.5 * sin($angle)}]]
+    expect_near "exact code" [dict get [figures::trim_code 5 $first 9 $second] exact] 5.0 1e-6
+}
+
+# Broken inputs must fail
+check truncated_raw {
+    set source [file join $work two_tone.raw]
+    set cut [file join $work truncated.raw]
+    set size [file size $source]
+    set in [open $source rb]
+    set out [open $cut wb]
+    puts -nonewline $out [read $in [expr {$size - 1000}]]
+    close $in
+    close $out
+    expect_error "a truncated raw file" {raw::read_file $cut} "*truncated*"
+}
+check garbled_raw {
+    expect_error "a garbled raw file" {raw::read_file [file join $cases garbled.raw.txt]} "*garbled*"
+}
+check missing_raw {
+    expect_error "a missing raw file" {raw::read_file [file join $work none.raw]} "*missing*"
+}
+check missing_vector {
+    expect_error "a missing vector" {raw::vector $twoTone v(nothing)} "*no vector*"
+}
+
+if {[llength $misses]} {
+    puts "listed misses: [join $misses {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
