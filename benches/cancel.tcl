@@ -8,9 +8,9 @@ set interferer 1.6e9
 set desired 1.3e9
 set upper 1.9e9
 set tones [list $interferer -35 $desired -60 $upper -60]
-set settle 800e-9
+set settle 500e-9
 set window 200e-9
-set step 10e-12
+set step 25e-12
 set firstTrim 4
 set secondTrim 11
 

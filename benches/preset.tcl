@@ -3,10 +3,10 @@
 namespace eval preset {
     variable low 0.30
     variable high 0.70
-    variable startup 150e-9
-    variable dwell 50e-9
+    variable startup 100e-9
+    variable dwell 40e-9
     variable measure 20e-9
-    variable filterNode xk.xfilter.zero
+    variable filterNode xk.xfilter.c1
 }
 
 # Free-running frequency at the two thresholds and mid-window for one code
@@ -31,9 +31,9 @@ proc preset::sweep {code} {
         lappend ends $time
     }
     set stop [lindex $ends end]
-    set kick [list xk.tankp [expr {$vdd + 0.02}] xk.tankn [expr {$vdd - 0.02}]]
+    set kick [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]]
     set plot [top::run free_$code [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 \
-        vtune [join $points { }] ic $kick stop $stop step 10e-12 save {v(xk.tankp) v(xk.tankn)}]]
+        vtune [join $points { }] ic $kick stop $stop step 25e-12 save {v(xk.tankp) v(xk.tankn)}]]
     set time [raw::vector $plot time]
     set tank [top::differential $plot xk.tankp xk.tankn]
     set frequencies {}

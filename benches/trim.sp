@@ -71,7 +71,10 @@ end
 let steps = abs(gain_db[1,15] - gain_db[0,14])
 let trim_range = gain_db[15] - gain_db[0]
 let trim_step = vecmax(steps)
-let trim_spread = vecmax(phase_deg) - vecmin(phase_deg)
+* phase against code 0, wrapped into -180 to 180 degrees
+let relative = phase_deg - phase_deg[0]
+let relative = relative - 360*floor((relative + 180)/360)
+let trim_spread = vecmax(relative) - vecmin(relative)
 echo "trim_range_db = $&trim_range"
 echo "trim_step_db = $&trim_step"
 echo "trim_phase_spread_deg = $&trim_spread"

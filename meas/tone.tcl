@@ -12,9 +12,13 @@ proc tone::window {times values start stop} {
     if {$stop <= $start} {
         error "the window from $start to $stop is empty"
     }
-    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+    # Forgive rounding of the run's end time
+    set slack [expr {1e-9 * ($stop - $start)}]
+    if {$start < [lindex $times 0] - $slack || $stop > [lindex $times end] + $slack} {
         error "the window from $start to $stop lies outside the run ([lindex $times 0] to [lindex $times end])"
     }
+    set start [expr {max($start, [lindex $times 0])}]
+    set stop [expr {min($stop, [lindex $times end])}]
     set cutTimes {}
     set cutValues {}
     set previousTime {}

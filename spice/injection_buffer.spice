@@ -26,16 +26,21 @@ XMdiodeswitch2 diode2 g2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.1
 XMdiode3 ib ib diode3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.145 as=0.1812 pd=1.29 ps=1.613
 XMdiodeswitch3 diode3 g3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.145 as=0.1812 pd=1.29 ps=1.613
 
-* gate bias
-XRbiasp ib gatep vss sky130_fd_pr__res_high_po_0p35 l=7
-XRbiasn ib gaten vss sky130_fd_pr__res_high_po_0p35 l=7
+* gate bias and phase lead
+* The 205 ohm shunts against about 0.84 pF at the gates lead the copy by 37 degrees
+* at 1.6 GHz, which cancels the lag of the cascode's source pole so that lock sits
+* near zero detuning. gbias is a virtual ground for the differential copy.
+XRbias ib gbias vss sky130_fd_pr__res_high_po_0p35 l=7
+XCbias gbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRleadp gatep gbias vss sky130_fd_pr__res_high_po_5p73 l=2.4
+XRleadn gaten gbias vss sky130_fd_pr__res_high_po_5p73 l=2.4
 
-* input divider
-* The small MIM against the slices' gate capacitance passes about 0.15 of the
-* tank swing, which sets the small copy gain and keeps the gates linear.
+* input coupling
+* The small MIM against the slices' gate capacitance and the lead resistors passes
+* about 0.17 of the tank swing, which sets the copy gain and keeps the gates linear.
 * Units are 0.5 um long so that their gm follows their current closely.
-XCinp tankp gatep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCinn tankn gaten sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCinp tankp gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCinn tankn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * output units, p side
 XMoutp midp gatep outpsource vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=76 ad=0.145 as=0.1488 pd=1.29 ps=1.324

@@ -32,8 +32,8 @@ XRBAP gap vb vss sky130_fd_pr__res_high_po_0p35 l=99
 XRBAN gan vb vss sky130_fd_pr__res_high_po_0p35 l=99
 
 * locked network from the summing output
-* theta_lock = atan(w R_lock Ceff) - 30 degrees, set by XRLP/XRLN alone (Ceff near 33 fF)
-* l = 10.4 um gives 11.1 kohm, 75 degrees of lag and theta_lock near 45 degrees at 1.6 GHz
+* theta_lock is set by XRLP/XRLN alone: a longer resistor gives more lag and a larger theta_lock
+* l = 5.2 um (5.9 kohm) gives theta_lock = 47 degrees at 1.6 GHz with 0.3 V of LO
 XCLP outp xlp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCLN outn xln sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XRLP xlp glp vss sky130_fd_pr__res_high_po_0p35 l=5.2
@@ -44,7 +44,8 @@ XRBLP glp vb vss sky130_fd_pr__res_high_po_0p35 l=99
 XRBLN gln vb vss sky130_fd_pr__res_high_po_0p35 l=99
 
 * LO network from the tank
-* C-R high-pass with the same tau, so it leads the signal network by exactly 90 degrees
+* C-R high-pass, leads the signal network by 90 degrees
+* tau is 30% above the signal network's to cancel the quad's own 7 degrees of error
 XCTP tankp xtp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XCTN tankn xtn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XRTP xtp vb vss sky130_fd_pr__res_high_po_0p69 l=1.86

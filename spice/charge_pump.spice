@@ -1,0 +1,52 @@
+* Charge pump
+.subckt charge_pump detp detn ramp vtune en ib vdd vss
+
+* en inverter
+XMIP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference diode, 16 units of 3.1 uA
+XMD0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* locked tail, 31 uA for about 0.28 mA/V
+* The wide lock range makes the locked phase slope small, so the locked loop needs this
+* current to slew vtune 0.4 V from a free-running preset within 0.3 us.
+XMTL ct ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* acquisition tail, 9 more units, about 0.3 mA/V in all
+* its reference is stolen by XMR as ramp rises, so Gm falls to the locked value
+XMA0 pa0 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA1 pa0 pa0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA2 na0 pa0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA3 na0 na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR na0 ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTA ct na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail switch
+XMSW cs en ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* wide and long, weak inversion, so Gm follows the tail current
+XMP1 pa detp cs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN1 pb detn cs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* mirrors to vtune
+* lvt PMOS keeps the pair's drains high at 1.62 V
+* L = 6 um and weak inversion hold the output current over the tracking window
+XMPA pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XMPO vtune pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XMPC nm pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XMNM nm nm vss vss sky130_fd_pr__nfet_01v8 w=30 l=6 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMNO vtune nm vss vss sky130_fd_pr__nfet_01v8 w=30 l=6 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+
+* off state
+* mirror gates are clamped so vtune floats on the filter with only leakage
+XMOA pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOB pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOC nm en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads, estimated
+Cwvtune vtune vss 20f
+Cwcs cs vss 5f
+.ends charge_pump
