@@ -1,17 +1,13 @@
-* LNA noise figure
-.include ../spice/coil.spice
-.include ../spice/lna_input.spice
-.include ../spice/lna_sum.spice
+* Noise figure at 1.30 GHz
+.include ../spice/kaplock.spice
 
 .param vdd=1.8
 Vdd vdd 0 {vdd}
 
-* bias references
-* 50 uA each, later from the bias block
-Iinput vdd ib_input 50u
-Isum vdd ib_sum 50u
+* bench reference current into the macro
+Ibias vdd ibias 50u
 
-* source, DC block and pads
+* source, off-chip DC block and pads
 Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac -0.5
 Rsp sp sp_block 50 noisy=0
@@ -21,29 +17,45 @@ Cblockn sn_block rf_inn 100p
 Cpadp rf_inp 0 150f
 Cpadn rf_inn 0 150f
 
-* two LNA stages
-Xinput rf_inp rf_inn ap an ib_input vdd 0 lna_input
-Xsum ap an outp outn ib_sum vdd 0 lna_sum
+* main path only, as after reset: bank code 8, preset high
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Raux aux_en low 500
+Rosc osc_en low 500
+Rsense sense low 500
+Rpreset preset high 500
+Rg0 gain0 low 500
+Rg1 gain1 low 500
+Rg2 gain2 low 500
+Rg3 gain3 low 500
+Rb0 bank0 high 500
+Rb1 bank1 high 500
+Rb2 bank2 high 500
+Rb3 bank3 high 500
+Rb4 bank4 high 500
+Rb5 bank5 high 500
+Rb6 bank6 high 500
+Rb7 bank7 high 500
+Rb8 bank8 low 500
+Rb9 bank9 low 500
+Rb10 bank10 low 500
+Rb11 bank11 low 500
+Rb12 bank12 low 500
+Rb13 bank13 low 500
+Rb14 bank14 low 500
 
-* stand-ins for ilo_injection and phase_detector on node A
-Cstand_ap ap 0 200f
-Cstand_an an 0 200f
+Xk rf_inp rf_inn outp outn vdd 0 ibias aux_en osc_en sense gain0 gain1 gain2 gain3
++ bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14
++ preset vtune flag_hi flag_lo kaplock
 
-* summing load coils
-Xcoilp vdd outp coil l=12n q=10 fq=1.6g
-Xcoiln vdd outn coil l=12n q=10 fq=1.6g
-
-* stand-ins for injection_buffer and phase_detector on the summing output
-Cstand_outp outp 0 150f
-Cstand_outn outn 0 150f
-
-* mixer load
+* mixer load and flag loads
 Rmixer outp outn 2k
 Cmixerp outp 0 250f
 Cmixern outn 0 250f
+Cflag_hi flag_hi 0 10f
+Cflag_lo flag_lo 0 10f
 
 .control
-set num_threads=1
 echo "noise: operating point"
 op
 echo "noise: spot noise at 1.30 GHz"

@@ -49,7 +49,7 @@ Cmixerp outp 0 250f
 Cmixern outn 0 250f
 
 .control
-set num_threads=1
+
 
 * open the copy and take the intact gain
 echo "stability: intact block"

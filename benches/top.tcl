@@ -53,7 +53,7 @@ proc top::control {name steps} {
 
 # Write and run one deck of the whole macro
 #   settings: dict of bank, gain, aux_en, osc_en, sense, preset (each a value or a list time bit ...),
-#   tones (list of frequency dBm), vtune (a held level or empty), ic (node value ...), stop, step, save
+#   tones (list of frequency dBm), chirp (first rate dBm begin), kick_at (a 1 mV, 0.5 ns pulse), vtune (a held level or empty), ic (node value ...), stop, step, save
 proc top::run {name settings} {
     variable root
     variable vdd
@@ -74,6 +74,16 @@ proc top::run {name settings} {
     foreach {frequency dbm} $tones {
         set amplitude [top::emf_per_side $dbm]
         lappend plus "$amplitude*sin(6.283185307*$frequency*time)"
+    }
+    if {[dict exists $settings chirp]} {
+        lassign [dict get $settings chirp] first rate dbm begin
+        set amplitude [top::emf_per_side $dbm]
+        set since "(time-$begin)"
+        lappend plus "(time > $begin ? $amplitude*sin(6.283185307*($first*$since + 0.5*$rate*$since*$since)) : 0)"
+    }
+    if {[dict exists $settings kick_at]} {
+        set at [dict get $settings kick_at]
+        lappend plus "(time > $at && time < $at+0.5e-9 ? 1e-3 : 0)"
     }
     if {[llength $plus]} {
         append deck "Bsp emf_p 0 v = [join $plus { + }]\n"

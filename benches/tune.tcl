@@ -31,7 +31,6 @@ set stop $time
 # Bank bits rise one by one at the end of each code's dwell
 set settings [dict create bank 0 gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune [join $vtunePoints { }] \
     ic [list xk.tankp [expr {$vdd + 0.02}] xk.tankn [expr {$vdd - 0.02}]] stop $stop step $step save $saves]
-set bankWaves {}
 for {set unit 0} {$unit < 15} {incr unit} {
     dict set settings bank_steps $unit [list 0 0 [lindex $bankSteps $unit] 1]
 }
@@ -54,9 +53,9 @@ puts "overlap_mhz = [format %.2f [expr {[dict get $cover overlap] / 1e6}]]"
 set worst 0
 foreach code {0 15} {
     set stop 400e-9
+    # Start from a 1 mV, 0.5 ns differential pulse at the input, since a transient has no noise
     set plot [top::run startup_$code [dict create bank $code gain 0 aux_en 1 osc_en {0 0 20e-9 1} sense 0 preset 0 \
-        vtune "0 [expr {0.5 * $vdd}]" ic [list xk.tankp [expr {$vdd + 0.02}] xk.tankn [expr {$vdd - 0.02}]] \
-        stop $stop step $step save $saves]]
+        vtune "0 [expr {0.5 * $vdd}]" kick_at 20e-9 stop $stop step $step save $saves]]
     set times [raw::vector $plot time]
     set tank [top::differential $plot xk.tankp xk.tankn]
     set final [tone::envelope_at $times $tank [expr {$stop - 20e-9}] $stop]
@@ -66,3 +65,39 @@ foreach code {0 15} {
     set worst [expr {max($worst, $startup)}]
 }
 puts "startup_ns = [format %.2f $worst]"
+
+# Lock range at -35 dBm from a chirp through 1.60 GHz
+set best {}
+dict for {code pair} $ranges {
+    lassign $pair atLow atHigh
+    if {($atLow - 1.6e9) * ($atHigh - 1.6e9) <= 0} {
+        set level [expr {[lindex $levels 0] + ([lindex $levels 1] - [lindex $levels 0]) * (1.6e9 - $atLow) / ($atHigh - $atLow)}]
+        set distance [expr {abs($level - 0.5 * $vdd)}]
+        if {$best eq "" || $distance < [lindex $best 2]} {
+            set best [list $code $level $distance]
+        }
+    }
+}
+if {$best eq ""} {
+    error "no code reaches 1.60 GHz between the thresholds"
+}
+lassign $best code level
+set begin 100e-9
+set span 60e6
+set rate [expr {2 * $span / 800e-9}]
+set stop [expr {$begin + 800e-9}]
+set plot [top::run lock_range [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune "0 $level" \
+    chirp [list [expr {1.6e9 - $span}] $rate -35 $begin] \
+    ic [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]] stop $stop step $step save $saves]]
+set times [raw::vector $plot time]
+set tank [top::differential $plot xk.tankp xk.tankn]
+set free [expr {1.0 / [tone::period $times $tank 60e-9 $begin]}]
+proc injected {time} {
+    global begin span rate
+    return [expr {1.6e9 - $span + $rate * ($time - $begin)}]
+}
+set track [tone::frequency_track $times $tank [expr {$begin + 20e-9}] $stop 5e-9]
+lassign [tone::locked_span $track injected 2e6] low high
+puts [format "code %d, vtune %.3f V: free-running %.4f GHz, follows %.4f to %.4f GHz" $code $level [expr {$free / 1e9}] [expr {$low / 1e9}] [expr {$high / 1e9}]]
+puts "lock_range_low_mhz = [format %.2f [expr {($free - $low) / 1e6}]]"
+puts "lock_range_high_mhz = [format %.2f [expr {($high - $free) / 1e6}]]"

@@ -177,3 +177,38 @@ proc tone::first_reaching {times values level} {
     }
     error "the waveform never reaches $level"
 }
+
+# Frequency in consecutive windows, each from its rising crossings
+proc tone::frequency_track {times values start stop width} {
+    set track {}
+    for {set from $start} {$from + $width <= $stop * (1 + 1e-12)} {set from [expr {$from + $width}]} {
+        set to [expr {min($from + $width, $stop)}]
+        lappend track [expr {0.5 * ($from + $to)}] [expr {1.0 / [tone::period $times $values $from $to]}]
+    }
+    return $track
+}
+
+# Span of the injected frequency over the longest run of windows that follow it
+#   track: time frequency ..., injected: a command that gives the injected frequency at a time
+proc tone::locked_span {track injected tolerance} {
+    set best {}
+    set run {}
+    foreach {time frequency} $track {
+        set wanted [{*}$injected $time]
+        if {abs($frequency - $wanted) <= $tolerance} {
+            lappend run $wanted
+        } else {
+            if {[llength $run] > [llength $best]} {
+                set best $run
+            }
+            set run {}
+        }
+    }
+    if {[llength $run] > [llength $best]} {
+        set best $run
+    }
+    if {[llength $best] < 2} {
+        error "the oscillator never followed the injected tone"
+    }
+    return [list [tcl::mathfunc::min {*}$best] [tcl::mathfunc::max {*}$best]]
+}

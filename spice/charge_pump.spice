@@ -8,10 +8,10 @@ XMIN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * reference diode, 16 units of 3.1 uA
 XMD0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* locked tail, 31 uA for about 0.28 mA/V
-* The wide lock range makes the locked phase slope small, so the locked loop needs this
-* current to slew vtune 0.4 V from a free-running preset within 0.3 us.
-XMTL ct ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* locked tail, 9.3 uA for about 0.1 mA/V
+* The wide lock range makes the locked phase slope small, so the locked loop needs
+* three units to slew vtune from a free-running preset; ten units made it ring.
+XMTL ct ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * acquisition tail, 9 more units, about 0.3 mA/V in all
 * its reference is stolen by XMR as ramp rises, so Gm falls to the locked value

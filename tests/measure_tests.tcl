@@ -62,6 +62,7 @@ set beat [simulate beat]
 set offset [simulate offset]
 set drift [simulate drift]
 set growing [simulate startup]
+set chirp [simulate chirp]
 set time [raw::vector $twoTone time]
 set wave [raw::vector $twoTone v(a)]
 
@@ -133,6 +134,23 @@ check startup_known_answer {
 check startup_never_reached {
     set times [raw::vector $growing time]
     expect_error "a level above the peak" {tone::first_reaching $times [raw::vector $growing v(a)] 0.5} "*never reaches*"
+}
+
+# Lock range from a chirp
+proc chirp_frequency {time} {
+    return [expr {1.55e9 + 2e14 * $time}]
+}
+check locked_span_known_answer {
+    set times [raw::vector $chirp time]
+    set track [tone::frequency_track $times [raw::vector $chirp v(a)] 20e-9 480e-9 5e-9]
+    lassign [tone::locked_span $track chirp_frequency 2e6] low high
+    expect_near "lowest followed frequency" $low 1.58e9 2.5e6
+    expect_near "highest followed frequency" $high 1.63e9 2.5e6
+}
+check locked_span_never_followed {
+    set times [raw::vector $chirp time]
+    set track [tone::frequency_track $times [raw::vector $chirp v(a)] 20e-9 480e-9 5e-9]
+    expect_error "a tone far away" {tone::locked_span $track {expr 2e9 +} 2e6} "*never followed*"
 }
 
 # Tuning: worst of unequal codes, thresholds given in both orders

@@ -1,0 +1,47 @@
+# Design notes
+
+These notes keep each design failure met while building kaplock, with its cause and its fix. Every figure names the run that produced it and comes from the schematic unless it says otherwise.
+
+## Device models
+
+**Multi-finger devices give wrong currents.** In this PDK's ngspice models a device drawn with `nf` is binned by its total width but evaluated per finger. A w=240 nf=48 device drew 14% more current than 48 single fingers, a mirror from a one-finger diode into a multi-finger device ran 30 to 55% high (lna_sum drew 5.0 mA at ff_cold), and w=6 nf=6 stopped ngspice on a negative mobility. Mirrored and matched devices are therefore drawn as `m` copies of one finger, with the diffusion of the whole device shared out over the copies.
+
+**Sheet resistance of res_high_po.** res_high_po_0p35 is about 1003 ohm per um of length plus about 717 ohm of head resistance (about 350 ohm per square), not the 2 kohm per square of the extra-high resistor. Every block was sized from simulated values.
+
+**PMOS threshold at -40 C.** pfet_01v8 needs about 1.4 V of source-gate voltage for 50 uA at ss, 1.62 V, -40 C, so a plain PMOS mirror left the bias block's NMOS in triode and every output 7% low (bias block run, ss_cold). The bias mirrors and the pump's mirrors use pfet_01v8_lvt, which needs L of 0.35 um or more.
+
+**MIM corners are not modelled.** Every corner section of sky130.lib.spice includes the nominal capacitor parameters, so the 11% MIM spread that the plan budgets is not seen in any run.
+
+## LNA
+
+**Supply sensitivity of the load mirror.** lna_input's 0.15 um PMOS load mirror moved by -26% to +41% over the corners, because the supply sets the load's drain voltage. A length of 0.25 um brought the current to 4.8 to 6.0 mA over the corners (LNA block runs, all five corners).
+
+**Flicker noise at 1.3 GHz.** The nfet models still show large flicker noise at 1.3 GHz at L = 0.15 um, and the first noise figure was 5.6 dB. A 240 um input device and more feedback resistance, so a higher first-stage gain, brought it to 4.3 dB (noise bench, tt).
+
+**Sign of the loop-break current ratio.** The first stability run read 317 degrees because the current-injection ratio had the wrong sign. With the ratio corrected the low-frequency loop phase is near 0 degrees.
+
+**First stage not peaked.** lna_input is flat (16.4 dB at 1.3 GHz, 15.4 dB at 1.9 GHz) instead of peaked near 1.3 GHz, to save a coil. The main path still gives 21 to 27 dB, so the plan's staggered peaks are not needed for the gain rows.
+
+## Oscillator and copy path
+
+**MIM share of the tank.** The first tank needed about 68% of C_min as fixed MIM. Part of it was moved into an NMOS kept in inversion, so the MIM stays under the plan's 70% and part of the corner shift is MOS capacitance.
+
+**Trim range.** 0.15 um units in injection_buffer gave gm in proportion to current^0.35 and a 6.1 dB range. 0.5 um units raised the exponent to 0.64. Even with gm exactly in proportion to current, the ratio mirror gives at best 9.05 dB with a largest step of 0.62 dB. The plan's budget of 9 dB in 15 steps of at most 0.6 dB is at the arithmetic limit (15 x 0.6 = 9.0), so one of the two always misses slightly.
+
+**Ramp against start-up.** An oscillator's amplitude follows its tail current, so 90% amplitude within 200 ns of osc_en (the oscillator_startup row) needs the tail at about 90% by then. The plan's 1 us ramp would give 800 ns or more. The ramp was sized to the locked row instead, with a time constant of about 25 to 30 ns, and the handover relies on the loop following that faster ramp.
+
+**Copy path phase.** In the first integrated run (cancel bench flow, tt, runs `locked_8` with vtune held) the copy lagged the main path by 30 degrees at zero detuning, mostly from the pole at the buffer's cascode source. The loop then had to detune the tank by about 15 MHz, where the varactor is nearly flat, and vtune crept towards the supply. A 205 ohm shunt at the buffer's gates (against about 0.84 pF) now leads the copy by 37 degrees at 1.6 GHz (trim bench, tt), at a cost of 0.6 dB of copy gain, which a larger input MIM restores.
+
+## Loop
+
+**Limiter delay in the detector.** The first cut had the limiter on the LO path only. Its two stages lagged 38 degrees, and the null sat 35 degrees off with a gain of 16 mV/rad (detector block run, tt). The signal now passes through two CML stages equal to the limiter, so both delays cancel, and the gain rose to 146 mV/rad. The quad's remaining 7.6 degrees of error is trimmed by making the LO C-R's time constant 30% longer than the signal network's.
+
+**Pump output current over the window.** With L = 2 um mirrors the pump's output current changed by up to 28% across the tracking window (pump block run, tt). L = 6 um devices in weak inversion reduced this to 12%, still above the 10% budget, because a cascode would cost the 0.22 V of headroom at the top of the window at 1.62 V.
+
+**Comparator offset.** A single-stage comparator followed by inverters showed a systematic offset of -12 to -23 mV at tt and never found the lower tracking threshold at ff_hot. A second gain stage sized at twice the mirror device balances at the tail current, and every threshold is now within 1.2 mV (comparator block run, all corners).
+
+**Preset speed.** Charging C1 through R1 would take about 1.6 us to settle. The preset switch therefore connects to C1's top plate as well as to vtune.
+
+**Locked loop slewed for a microsecond.** The detector reads the whole main-path interferer (about 140 mV differential at the output) in lock, not the 5 to 20 mV of the plan, so it saturates far from the null, and the pump's locked tail of 3 uA slewed vtune at 0.15 V/us. After a free-running preset the locked runs had not settled after 700 ns (runs `locked_8`, tt). The lock range is wide (node A carries 50 mV differential at -35 dBm, not the plan's 22 mV), so the locked phase slope is only about 2 rad/V, and the locked pump now runs at the full 31 uA, close to the acquisition value. The loop settles within about 200 ns from a preset 0.4 V off.
+
+**Preset sweep not settled.** The first free-running sweep stepped vtune every 30 ns after a 60 ns start, and read 1.600 GHz at a vtune where a held run gave 1.566 GHz. The preset then sat at the edge of lock. The sweep now waits 100 ns for start-up and 40 ns at each level, and agrees with held runs within 3 MHz.
