@@ -7,11 +7,11 @@ source [file join [file dirname [info script]] preset.tcl]
 set interferer 1.6e9
 set tones [list $interferer -35 1.3e9 -60]
 set window 200e-9
-set step 10e-12
-set release 200e-9
-set rampStart 1200e-9
-set senseRise 1700e-9
-set stop 2900e-9
+set step 25e-12
+set release 100e-9
+set rampStart 700e-9
+set senseRise 1000e-9
+set stop 1700e-9
 
 # Gain code found by the cancel bench at typical
 set gain 8

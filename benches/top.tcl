@@ -138,7 +138,7 @@ proc top::run {name settings} {
         append deck ".ic [join [lmap {node value} [dict get $settings ic] {string cat v( $node )= $value}] { }]\n"
     }
     append deck ".save [join [dict get $settings save] { }]\n"
-    append deck ".options method=gear maxord=2\n"
+    append deck ".options method=trap\n"
     append deck ".tran [dict get $settings step] [dict get $settings stop] 0 [dict get $settings step]\n.end\n"
 
     set path [file join $folder $name.sp]

@@ -6,14 +6,14 @@ source [file join [file dirname [info script]] preset.tcl]
 
 top::setup
 set vdd $top::vdd
-set settleCode 12e-9
-set measure 16e-9
-set step 10e-12
+set settleCode 8e-9
+set measure 12e-9
+set step 15e-12
 set saves {v(xk.tankp) v(xk.tankn)}
 
 # Step every code through both thresholds in one free-running run
 set levels [list [expr {$preset::low * $vdd}] [expr {$preset::high * $vdd}]]
-set time 150e-9
+set time 100e-9
 set vtunePoints [list 0 [lindex $levels 0]]
 set bankSteps {}
 set windows {}
@@ -30,7 +30,7 @@ set stop $time
 
 # Bank bits rise one by one at the end of each code's dwell
 set settings [dict create bank 0 gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune [join $vtunePoints { }] \
-    ic [list xk.tankp [expr {$vdd + 0.02}] xk.tankn [expr {$vdd - 0.02}]] stop $stop step $step save $saves]
+    ic [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]] stop $stop step $step save $saves]
 for {set unit 0} {$unit < 15} {incr unit} {
     dict set settings bank_steps $unit [list 0 0 [lindex $bankSteps $unit] 1]
 }
@@ -52,10 +52,10 @@ puts "overlap_mhz = [format %.2f [expr {[dict get $cover overlap] / 1e6}]]"
 # Start-up from osc_en at the extreme codes
 set worst 0
 foreach code {0 15} {
-    set stop 400e-9
+    set stop 300e-9
     # Start from a 1 mV, 0.5 ns differential pulse at the input, since a transient has no noise
     set plot [top::run startup_$code [dict create bank $code gain 0 aux_en 1 osc_en {0 0 20e-9 1} sense 0 preset 0 \
-        vtune "0 [expr {0.5 * $vdd}]" kick_at 20e-9 stop $stop step $step save $saves]]
+        vtune "0 [expr {0.5 * $vdd}]" kick_at 20e-9 stop $stop step 25e-12 save $saves]]
     set times [raw::vector $plot time]
     set tank [top::differential $plot xk.tankp xk.tankn]
     set final [tone::envelope_at $times $tank [expr {$stop - 20e-9}] $stop]
@@ -83,9 +83,9 @@ if {$best eq ""} {
 }
 lassign $best code level
 set begin 100e-9
-set span 60e6
-set rate [expr {2 * $span / 800e-9}]
-set stop [expr {$begin + 800e-9}]
+set span 50e6
+set rate [expr {2 * $span / 600e-9}]
+set stop [expr {$begin + 600e-9}]
 set plot [top::run lock_range [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune "0 $level" \
     chirp [list [expr {1.6e9 - $span}] $rate -35 $begin] \
     ic [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]] stop $stop step $step save $saves]]

@@ -156,8 +156,15 @@ proc tone::lock_check {times tank vtune frequency start stop {tolerance 1e-4} {d
             set worst $error
         }
     }
-    lassign [tone::window $times $vtune $start $stop] -> cut
-    set span [expr {[tcl::mathfunc::max {*}$cut] - [tcl::mathfunc::min {*}$cut]}]
+
+    # Judge vtune by the means of ten segments, so that its RF ripple does not count
+    set means {}
+    set segment [expr {($stop - $start) / 10.0}]
+    for {set i 0} {$i < 10} {incr i} {
+        set from [expr {$start + $i * $segment}]
+        lappend means [tone::mean {*}[tone::window $times $vtune $from [expr {$from + $segment}]]]
+    }
+    set span [expr {[tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means]}]
     set locked [expr {$worst <= $tolerance && $span <= $drift}]
     return [dict create locked $locked period_error $worst vtune_span $span]
 }

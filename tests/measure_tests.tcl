@@ -63,6 +63,7 @@ set offset [simulate offset]
 set drift [simulate drift]
 set growing [simulate startup]
 set chirp [simulate chirp]
+set ripple [simulate ripple]
 set time [raw::vector $twoTone time]
 set wave [raw::vector $twoTone v(a)]
 
@@ -116,6 +117,13 @@ check lock_refuses_drift {
     set result [tone::lock_check $times [raw::vector $drift v(a)] [raw::vector $drift v(vtune)] 1.6e9 100e-9 400e-9]
     if {[dict get $result locked]} {
         error "a vtune moving 7.5 mV passed the lock check: $result"
+    }
+}
+check lock_accepts_vtune_ripple {
+    set times [raw::vector $ripple time]
+    set result [tone::lock_check $times [raw::vector $ripple v(a)] [raw::vector $ripple v(vtune)] 1.6e9 200e-9 400e-9]
+    if {![dict get $result locked]} {
+        error "a still vtune with RF ripple failed the lock check: $result"
     }
 }
 check purity {
