@@ -8,7 +8,7 @@ set interferer 1.6e9
 set desired 1.3e9
 set upper 1.9e9
 set tones [list $interferer -35 $desired -60 $upper -60]
-set settle 500e-9
+set settle 600e-9
 set window 200e-9
 set step 25e-12
 set firstTrim 4
@@ -52,6 +52,9 @@ proc locked_run {gain} {
     }
     set out [top::differential $plot out_p out_n]
     set residual [tone::amplitude $time $out $interferer $start $stop]
+    lassign [figures::ratio $residual $main] real imaginary
+    set copy [list [expr {1.0 - $real}] [expr {-$imaginary}]]
+    puts [format "locked_%d: copy %.2f dB and %.1f degrees against the main path" $gain [figures::db [tone::magnitude $copy]] [tone::phase_deg $copy]]
     dict set results $gain [dict create plot $plot start $start stop $stop residual $residual ratio [figures::ratio $residual $main]]
     return [dict get $results $gain]
 }

@@ -45,3 +45,11 @@ These notes keep each design failure met while building kaplock, with its cause 
 **Locked loop slewed for a microsecond.** The detector reads the whole main-path interferer (about 140 mV differential at the output) in lock, not the 5 to 20 mV of the plan, so it saturates far from the null, and the pump's locked tail of 3 uA slewed vtune at 0.15 V/us. After a free-running preset the locked runs had not settled after 700 ns (runs `locked_8`, tt). The lock range is wide (node A carries 50 mV differential at -35 dBm, not the plan's 22 mV), so the locked phase slope is only about 2 rad/V, and the locked pump now runs at the full 31 uA, close to the acquisition value. The loop settles within about 200 ns from a preset 0.4 V off.
 
 **Preset sweep not settled.** The first free-running sweep stepped vtune every 30 ns after a 60 ns start, and read 1.600 GHz at a vtune where a held run gave 1.566 GHz. The preset then sat at the edge of lock. The sweep now waits 100 ns for start-up and 40 ns at each level, and agrees with held runs within 3 MHz.
+
+**Integration error shifted the oscillator.** With gear integration at a 25 ps step the free-running tank ran 1.8% (28 MHz) below the value that a 5 ps step gives, and the tuning bench, at 10 ps, disagreed with the cancel bench's preset sweep by 25 MHz (code 7, tt). Trapezoidal integration at 25 ps is within 0.4% and at 15 ps within 0.1% of the 5 ps result. Every transient now uses trapezoidal integration, the cancel and handover runs at 25 ps (their preset sweep and locked runs share one step, so the preset and the lock agree), and the tuning and lock-range runs at 15 ps.
+
+**Locked loop rang at a steeper part of the varactor.** With ten locked pump units and 16 kohm in series with C1 the loop settled at code 7, where the tank sat on the flat top of the varactor, but rang at 8 MHz with vtune swinging 0.23 V peak to peak at code 5, where the varactor is steep (cancel bench, tt, run `locked_4`). Above the zero the loop gain was flat near 12. Three locked units and 4 kohm (zero near 2 MHz) settle within 300 ns at code 5 and code 7.
+
+**vtune carries ripple at twice the interferer.** The detector's product at 3.2 GHz reaches vtune as about 14 mV peak to peak, so a lock check on vtune's extremes refused a settled loop. The lock check now compares the means of ten segments of the window.
+
+**Copy phase after the fix.** At tt the copy lies within 1.5 degrees of the main path at every trim code run (codes 4, 9, 10 and 11, from -3.3 dB to +0.5 dB of copy level), so the detector's remaining static error in lock is about 5 degrees (cancel bench, tt, runs `locked_4` to `locked_11`).
