@@ -41,11 +41,10 @@ foreach moment [list $release $rampStart $senseRise $stop] {
     puts [format "vtune at %.0f ns: %.4f V" [expr {$moment * 1e9}] [lindex $vtune $index]]
 }
 
-# Single tone and lock, then suppression
+# One tone within 200 MHz of the interferer and lock, then suppression
 set start [expr {$stop - $window}]
-set purity [tone::purity $time $tank $interferer $start $stop]
+set others [expr {-[tone::largest_other_db $time $tank $interferer $start $stop 200e6]}]
 set check [tone::lock_check $time $tank $vtune $interferer $start $stop]
-set others [expr {-10 * log10(max(1e-12, 1.0 / $purity - 1.0))}]
 puts [format "tank: others %.1f dB down, period error %.2e, vtune span %.2f mV" $others \
     [dict get $check period_error] [expr {1e3 * [dict get $check vtune_span]}]]
 set residual [tone::magnitude [tone::amplitude $time [top::differential $plot out_p out_n] $interferer $start $stop]]

@@ -18,7 +18,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks suppression and lock time
      - The detector reads node A during acquisition and the ramp and the residual only when sense is high. osc_en ramps the tail through an RC. The loop filter keeps its zero.
      - handover bench at tt (project row ``handover_suppression``)
-     - STATUS_DR1
+     - done at tt (36.6 dB after the handover), extreme corners open
    * - DR-2
      - The acquisition loop is 8 to 100 times weaker than the locked loop, so the search ends on code 8.
      - blocks lock time
@@ -29,8 +29,8 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - The lock range at -35 dBm is 2 to 5 MHz with 1 mA of injection.
      - blocks lock time and loop margin
      - ilo_injection gives 21.8 mS per side from 3.6 mA, and lna_input gives 16 dB to node A.
-     - tune bench, lock range on each side at every corner
-     - STATUS_DR3
+     - tune bench, lock range on each side at every corner (project rows ``lock_range_low`` and ``lock_range_high``)
+     - done (22.6 MHz or more on each side at every corner)
    * - DR-4
      - A code step after lock breaks the lock that it corrects.
      - blocks lock time
@@ -60,13 +60,13 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - loses margin
      - injection_buffer uses a ratio mirror whose gain follows (19 + code)/(28 - code).
      - trim bench (.ac at 16 codes, project rows ``trim_range`` and ``trim_step``), and the cancel bench's suppression at the chosen code and both neighbours
-     - STATUS_DR8
+     - open (8.3 dB range, 0.64 dB step)
    * - DR-9
      - The CPU budget was miscounted.
      - loses margin against 30 minutes
      - The trim code comes from the complex residual of two locked runs, and each bench sets its minutes.
      - CPU times from signoff's logs in the design notes, ``make time-cancel``
-     - STATUS_DR9
+     - open (cancel takes 17 to 21 minutes a corner)
    * - DR-10
      - The level stretch row cannot be met at one trim code.
      - stretch only
@@ -78,16 +78,16 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - loses margin
      - Ratiometric thresholds, AC-coupled detector inputs, pump compliance over the tracking window.
      - comparator and pump block runs
-     - STATUS_DR11
+     - done at tt (36.6 dB after the handover), extreme corners open1
    * - SR-1
      - The tank's swing returns through ilo_injection's gate-drain capacitance to node A and moves the phase null during the ramp.
      - blocks acquisition at some corners
      - ilo_injection is cascoded. Tank-to-node-A feedthrough is -55.6 dB at 1.6 GHz (block run, tt). The model must carry it.
-     - ilo_injection block run, model (not built)
-     - STATUS_SR1
+     - feedthrough bench at every corner (project row ``tank_feedthrough``), model (not built)
+     - done (-56 dB or less at every corner)
    * - SR-2
      - The summing load's phase enters the detector's error when it reads the residual, so the locked loop can lose its null.
      - blocks suppression at a weak interferer or a high code
      - The locked input network of the detector adds a phase offset to its 90 degrees (theta_lock) that stands for the copy path from tank to output.
      - cancel bench, and the model (not built)
-     - STATUS_SR2
+     - done at tt (copy within 1.5 degrees at every trim code), open where the cancel bench gives no figure

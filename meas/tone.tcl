@@ -129,22 +129,6 @@ proc tone::period {times values start stop} {
     return [expr {([lindex $crossings end] - [lindex $crossings 0]) / ([llength $crossings] - 1)}]
 }
 
-# Share of the window's AC power that lies in one tone
-proc tone::purity {times values frequency start stop} {
-    set amplitude [tone::magnitude [tone::amplitude $times $values $frequency $start $stop]]
-    lassign [tone::window $times $values $start $stop] cutTimes cutValues
-    set mean [tone::mean $cutTimes $cutValues]
-    set squares {}
-    foreach value $cutValues {
-        lappend squares [expr {($value - $mean) ** 2}]
-    }
-    set power [tone::mean $cutTimes $squares]
-    if {$power <= 0} {
-        error "the waveform is constant from $start to $stop"
-    }
-    return [expr {0.5 * $amplitude * $amplitude / $power}]
-}
-
 # Lock check: period over the window and each half, and a still vtune
 proc tone::lock_check {times tank vtune frequency start stop {tolerance 1e-4} {drift 2e-3}} {
     set reference [expr {1.0 / $frequency}]
@@ -218,4 +202,26 @@ proc tone::locked_span {track injected tolerance} {
         error "the oscillator never followed the injected tone"
     }
     return [list [tcl::mathfunc::min {*}$best] [tcl::mathfunc::max {*}$best]]
+}
+
+# Strongest other tone within a span around one tone, in dB against it
+#   the others are taken at whole multiples of 1/window, where a steady tone leaks nothing
+proc tone::largest_other_db {times values frequency start stop span} {
+    set window [expr {$stop - $start}]
+    set main [tone::magnitude [tone::amplitude $times $values $frequency $start $stop]]
+    if {$main <= 0} {
+        error "the waveform has no tone at $frequency"
+    }
+    set bins [expr {int(floor($span * $window + 1e-9))}]
+    if {$bins < 1} {
+        error "a span of $span holds no other bin in a window of $window"
+    }
+    set largest 0.0
+    for {set k 1} {$k <= $bins} {incr k} {
+        foreach sign {1 -1} {
+            set other [expr {$frequency + $sign * $k / $window}]
+            set largest [expr {max($largest, [tone::magnitude [tone::amplitude $times $values $other $start $stop]])}]
+        }
+    }
+    return [expr {20.0 * log10(max($largest, 1e-300) / $main)}]
 }

@@ -87,48 +87,37 @@ check window_outside_run {
 }
 
 # Lock check
+proc expect_lock {plot frequency start stop wanted what} {
+    set result [tone::lock_check [raw::vector $plot time] [raw::vector $plot v(a)] [raw::vector $plot v(vtune)] $frequency $start $stop]
+    if {[dict get $result locked] != $wanted} {
+        error "$what: $result"
+    }
+}
 check lock_refuses_strong_second_tone {
     # a 1.3 GHz tone 18 dB down moves the crossings by far more than 1e-4 of a period
-    set result [tone::lock_check $time $wave [raw::vector $twoTone v(vtune)] 1.6e9 10e-9 40e-9]
-    if {[dict get $result locked]} {
-        error "a tank with a second tone 18 dB down passed the lock check: $result"
-    }
+    expect_lock $twoTone 1.6e9 10e-9 40e-9 0 "a tank with a second tone 18 dB down passed the lock check"
 }
 check lock_refuses_beat {
-    set times [raw::vector $beat time]
-    set result [tone::lock_check $times [raw::vector $beat v(a)] [raw::vector $beat v(vtune)] 1.6e9 200e-9 450e-9]
-    if {[dict get $result locked]} {
-        error "two equal tones 4 MHz apart passed the lock check: $result"
-    }
+    expect_lock $beat 1.6e9 200e-9 450e-9 0 "two equal tones 4 MHz apart passed the lock check"
 }
 check lock_offset_tone {
-    set times [raw::vector $offset time]
-    set result [tone::lock_check $times [raw::vector $offset v(a)] [raw::vector $offset v(vtune)] 1.6e9 100e-9 400e-9]
-    if {[dict get $result locked]} {
-        error "a tone 1.25e-4 off passed the lock check: $result"
-    }
-    set result [tone::lock_check $times [raw::vector $offset v(a)] [raw::vector $offset v(vtune)] 1.6002e9 100e-9 400e-9]
-    if {![dict get $result locked]} {
-        error "the same tone failed against its own frequency: $result"
-    }
+    expect_lock $offset 1.6e9 100e-9 400e-9 0 "a tone 1.25e-4 off passed the lock check"
+    expect_lock $offset 1.6002e9 100e-9 400e-9 1 "the same tone failed against its own frequency"
 }
 check lock_refuses_drift {
-    set times [raw::vector $drift time]
-    set result [tone::lock_check $times [raw::vector $drift v(a)] [raw::vector $drift v(vtune)] 1.6e9 100e-9 400e-9]
-    if {[dict get $result locked]} {
-        error "a vtune moving 7.5 mV passed the lock check: $result"
-    }
+    expect_lock $drift 1.6e9 100e-9 400e-9 0 "a vtune moving 7.5 mV passed the lock check"
 }
 check lock_accepts_vtune_ripple {
-    set times [raw::vector $ripple time]
-    set result [tone::lock_check $times [raw::vector $ripple v(a)] [raw::vector $ripple v(vtune)] 1.6e9 200e-9 400e-9]
-    if {![dict get $result locked]} {
-        error "a still vtune with RF ripple failed the lock check: $result"
-    }
+    expect_lock $ripple 1.6e9 200e-9 400e-9 1 "a still vtune with RF ripple failed the lock check"
 }
-check purity {
-    set times [raw::vector $beat time]
-    expect_near "purity of two equal tones" [tone::purity $times [raw::vector $beat v(a)] 1.6e9 200e-9 450e-9] 0.5 0.05
+check largest_other_known_answer {
+    # the 1.3 GHz tone lies 9 bins of 33.3 MHz below 1.6 GHz in a 30 ns window
+    expect_near "other tone" [tone::largest_other_db $time $wave 1.6e9 10e-9 40e-9 400e6] -18.0618 0.05
+    set beatTimes [raw::vector $beat time]
+    expect_near "beating tone" [tone::largest_other_db $beatTimes [raw::vector $beat v(a)] 1.6e9 200e-9 450e-9 50e6] 0.0 0.05
+}
+check largest_other_empty_span {
+    expect_error "a span narrower than a bin" {tone::largest_other_db $time $wave 1.6e9 10e-9 40e-9 10e6} "*holds no other bin*"
 }
 
 # Start-up of a growing tone

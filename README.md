@@ -27,9 +27,31 @@ kaplock is a SKY130 analog hard macro for wideband receivers. It amplifies a 1.0
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run, `signoff run signoff/kaplock.toml` inside `.ci/run` on a clean clone (RUNNAME), on the schematic with lumped coils and estimated wire loads. No figure is from an extracted layout and none is from the model, which is not built yet.
 
-Figures come from `signoff run signoff/kaplock.toml` as run by the test command on the schematic with lumped coils. No block is drawn yet, so no figure is from an extracted layout. signoff/pending lists every row that is not met and every part that is not built.
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| suppression, -35 dBm at 1.60 GHz | at least 12 dB | 37.2 dB (trim code 10) | 35.6 dB at ss_hot; no figure at ss_cold, ff_cold, ff_hot | open |
+| suppression, 5 mismatch samples at tt | at least 12 dB | | 29.4 dB (sample 1); no figure for samples 2 and 5 | open |
+| gain at 1.3 GHz, loop locked | at least 10 dB | 21.6 dB | 20.8 dB at ss_hot; no figure at ss_cold, ff_cold, ff_hot | open |
+| gain at 1.9 GHz, loop locked | at least 10 dB | 26.6 dB | 26.2 dB at ss_hot; no figure at ss_cold, ff_cold, ff_hot | open |
+| noise figure at 1.3 GHz | at most 7 dB | 4.26 dB | 5.48 dB at ff_hot | met |
+| power, locked and cancelling | at most 40 mW (tt) | 32.4 mW | | met |
+| lowest tuning frequency | at most 1.45 GHz | 1.385 GHz | 1.441 GHz at ff_cold | met on the schematic |
+| highest tuning frequency | at least 1.75 GHz | 1.843 GHz | 1.799 GHz at ss_hot | met on the schematic |
+| overlap of adjacent codes | at least 10 MHz | 31.4 MHz | 21.7 MHz at ss_hot | met on the schematic |
+| oscillator start-up | at most 200 ns | 109 ns | 164 ns at ss_hot | met on the schematic |
+| LNA feedback phase margin | at least 45 deg | 139 deg | 130 deg at ss_cold | met |
+| lock range below and above, -35 dBm | at least 10 MHz (own row) | 25.7 and 36.8 MHz | 22.6 MHz at ff_cold, 28.2 MHz at ff_hot | met |
+| handover suppression | at least 12 dB (own row, tt) | 36.6 dB | | met |
+| other tones in the tank after handover | at least 30 dB down (own row, tt) | HANDOVER_OTHERS | | HANDOVER_STATUS |
+| tank to node A feedthrough | at most -40 dB (own row) | -59.5 dB | -56.0 dB at ff_hot | met |
+| trim range of injection_buffer | at least 9 dB (own row) | 8.37 dB | 8.32 dB at ss_cold | open |
+| largest trim step | at most 0.6 dB (own row) | 0.62 dB | 0.64 dB at ss_hot | open |
+| lock time, model agreement, loop phase margin | model rows | | | not built |
+| logic bench, reset, slack, violations | logic and flow rows | | | not built |
+
+The verdict of that run is SIGNOFF OPEN: every miss is listed with its reason in signoff/pending, which the test command prints. ilo_core is not drawn yet, so the tuning and start-up rows, which the specification judges on the extracted oscillator, are met on the schematic only.
 
 ## Set-up
 

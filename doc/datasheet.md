@@ -57,4 +57,21 @@ The published design was built in a 0.18 um process with on-chip spirals. kaploc
 
 ## Figures
 
-DATASHEET_TABLE
+The signed-off rows and their figures at every corner are in the results table of the README, from one whole sign-off run on the schematic. The figures below come from block runs on the schematic at tt unless they name another corner.
+
+| block | figure | value |
+|---|---|---|
+| lna_input | gain from half the source EMF to node A at 1.6 GHz | 16.0 dB |
+| lna_input | worst input match from 1 to 2 GHz | -19.0 dB at tt, -14.3 dB at ss_hot |
+| ilo_injection | transconductance per side | 21.8 mS at 1.82 mA |
+| ilo_core | tank swing per side, locked | about 0.27 V |
+| injection_buffer | phase lead of the gate network at 1.6 GHz | 37 degrees |
+| injection_buffer | gain spread in phase over the 16 codes | 19 degrees (trim bench) |
+| phase_detector | gain and static error in acquisition (11 mV on node A, 30 mV of LO) | 146 mV/rad, -1.5 degrees |
+| phase_detector | theta_lock of the locked input network | 47 degrees at 1.6 GHz |
+| charge_pump | transconductance, acquisition and locked | about 0.3 and 0.09 mA/V |
+| loop_filter | C1, R1, C2 | 20 pF, 4.0 kohm, 2 pF |
+| window_comparator | thresholds at every corner | within 1.2 mV of 0.2, 0.3, 0.7 and 0.8 vdd |
+| bias | output current over corners, far end 0.4 to 1.0 V | within 8% of 50 uA |
+
+Three figures are known to miss. The trim range is 8.3 to 8.5 dB with steps up to 0.64 dB, against a budget of 9 dB with steps of at most 0.6 dB. The cancel bench gives no figure at ss_cold, ff_cold and ff_hot, because the locked loop does not settle within its window there. The design notes give the causes and the fixes that are planned.
