@@ -3,7 +3,7 @@
 CORNER ?= tt
 SIGNOFF = signoff
 
-.PHONY: cancel test measure-tests bench time-cancel handover-corners clean
+.PHONY: cancel test measure-tests bench time-cancel handover-corners plots clean
 
 # Cancellation at one corner, typical by default
 cancel:
@@ -31,6 +31,10 @@ handover-corners:
 	for corner in ss_cold ff_hot; do \
 	    $(SIGNOFF) sim signoff/kaplock.toml handover --corner $$corner --out build/handover/$$corner | tee build/handover_$$corner.log; \
 	done
+
+# Datasheet plots from the last signoff run (needs gnuplot)
+plots:
+	tclsh doc/plots/plots.tcl
 
 clean:
 	rm -rf build

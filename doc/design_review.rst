@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - loses margin against 30 minutes
      - The trim code comes from the complex residual of two locked runs, and each bench sets its minutes.
      - CPU times from signoff's logs in the design notes, ``make time-cancel``
-     - open (cancel takes 17 to 21 minutes a corner)
+     - open (cancel takes 18.5 to 23.9 CPU-minutes a corner)
    * - DR-10
      - The level stretch row cannot be met at one trim code.
      - stretch only

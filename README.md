@@ -3,31 +3,34 @@
 kaplock is a SKY130 analog hard macro for wideband receivers. It amplifies a 1.0 to 2.0 GHz band and removes one strong narrowband interferer from it before the mixer, by phase-aligned injection-locked-oscillator feed-forward cancellation. An NMOS cross-coupled LC oscillator locks to the interferer, an injection buffer feeds an inverted copy of the tank into the LNA's summing node, and a phase-alignment loop tunes the oscillator so that the copy arrives in phase with the interferer. The technique follows the published 0.18 um design ("Interference Cancellation in Broadband Wireless Systems Utilizing Phase Aligned Injection-Locked Oscillators"), with lumped coils of Q 10 outside the core, a switched MIM bank, an inversion-mode nfet_01v8 varactor and a band centred on 1.6 GHz. doc/datasheet.md describes the design and what changed.
 
 ```
-              +-----------+  node A  +---------+        summing load (coils)
- rf_inp/n --->| lna_input |----+---->| lna_sum |-------------+----------------> out_p/n
-              +-----------+    |     +---------+             ^          |
-                               |   +---------------+         |          | residual
-                               +-->| ilo_injection |         |          v
-                               |   +-------+-------+   +-----+------------+   sense
-                               |           | tank      | injection_buffer |<-- gain[3:0]
-                               |   +-------v-------+   +-----^------------+
-                               |   |   ilo_core    |---------+
-                               |   | bank, varactor|<-- bank[14:0], osc_en
-                               |   +-------+-------+
-                               |           | tank           +----------------+
-                               +-----------|--------------->| phase_detector |<-- residual
-                                           +--------------->| (limiter, R-C) |
-                                                            +-------+--------+
-                       flag_hi, flag_lo  +-------------------+      | detp/detn
-                      <------------------| window_comparator |  +---v---------+
-                                         +---------^---------+  | charge_pump |
-                                                   |            +---+---------+
-                                  vtune <----------+---- loop_filter <--+
+             +-----------+ node A +---------+     summing load (coils)
+rf_inp/n --->| lna_input |---+--->| lna_sum |-------+---------------------> out_p/n
+             +-----------+   |    +---------+       ^            |
+                             |                      | copy       | residual
+                             |  +---------------+   |            |
+                             +->| ilo_injection |   |            |
+                             |  +-------+-------+   |            |
+                             |          | tank      |            |
+                             |  +-------v-------+  +------------------+
+                             |  |   ilo_core    |->| injection_buffer |<-- gain[3:0]
+                             |  | bank, varactor|  +------------------+
+                             |  +--+--------^---+
+                             |     | tank   | vtune        bank[14:0], osc_en
+                             |  +--v--------+---+
+                             +->| phase_detector|<-- residual, selected by sense
+                                +-------+-------+
+                                        | detp/detn
+                                +-------v-------+      +-------------------+
+                                |  charge_pump  |      | window_comparator |--> flag_hi, flag_lo
+                                +-------+-------+      +---------^---------+
+                                +-------v-------+                |
+                                |  loop_filter  |---- vtune -----+--> ilo_core, vtune pin
+                                +---------------+
 ```
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/kaplock.toml` inside `.ci/run` on a clean clone (RUNNAME), on the schematic with lumped coils and estimated wire loads. No figure is from an extracted layout and none is from the model, which is not built yet.
+All figures below come from one run, `signoff run signoff/kaplock.toml` inside `.ci/run` on a clean clone (the CI run of commit 97a5573 on 2026-12-19, with an empty HOME), on the schematic with lumped coils and estimated wire loads. No figure is from an extracted layout and none is from the model, which is not built yet.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
@@ -44,7 +47,7 @@ All figures below come from one run, `signoff run signoff/kaplock.toml` inside `
 | LNA feedback phase margin | at least 45 deg | 139 deg | 130 deg at ss_cold | met |
 | lock range below and above, -35 dBm | at least 10 MHz (own row) | 25.7 and 36.8 MHz | 22.6 MHz at ff_cold, 28.2 MHz at ff_hot | met |
 | handover suppression | at least 12 dB (own row, tt) | 36.6 dB | | met |
-| other tones in the tank after handover | at least 30 dB down (own row, tt) | HANDOVER_OTHERS | | HANDOVER_STATUS |
+| other tones in the tank after handover | at least 30 dB down (own row, tt) | 101.9 dB | | met |
 | tank to node A feedthrough | at most -40 dB (own row) | -59.5 dB | -56.0 dB at ff_hot | met |
 | trim range of injection_buffer | at least 9 dB (own row) | 8.37 dB | 8.32 dB at ss_cold | open |
 | largest trim step | at most 0.6 dB (own row) | 0.62 dB | 0.64 dB at ss_hot | open |

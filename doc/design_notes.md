@@ -60,13 +60,13 @@ These notes keep each design failure met while building kaplock, with its cause 
 
 ## CPU time of the benches
 
-Times are the sums of the ngspice run times of each bench instance in a whole `signoff run` on 8 cores with eight runs at once, so they are close to CPU time. They come from the command logs of the trial run of this configuration (schematic).
+Times are the sums of the ngspice run times of each bench instance in the whole `signoff run` of the CI run of commit 97a5573 (clean clone, 8 cores with up to eight runs at once, schematic), taken from the command logs, so they are close to CPU time.
 
 | bench | instances | minutes each |
 |---|---|---|
-| cancel | 5 corners and 5 mismatch samples | 16.8 to 20.9 where it completes, 5.7 to 10.2 where it stops early |
-| tune | 5 corners | 12.3 to 13.2 |
-| handover | tt | 11.1 |
+| cancel | 5 corners and 5 mismatch samples | 18.5 to 23.9 where it completes, 7.4 to 12.5 where it stops early |
+| tune | 5 corners | 13.5 to 14.5 |
+| handover | tt | 12.5 |
 | noise, stability, trim, feedthrough | 5 corners each | under 0.5 |
 
-The whole run took 31 minutes of wall time. cancel is over its budget of 10 CPU-minutes, because each of its four or five locked runs takes about 3 minutes at a 25 ps step. `make time-cancel` times one cancel run at ss_hot.
+The spec check took 36 minutes of wall time and the whole CI run about 40. cancel is over its budget of 10 CPU-minutes, because each of its four or five locked runs takes about 3 to 4 minutes at a 25 ps step. `make time-cancel` times one cancel run at ss_hot.
