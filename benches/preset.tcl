@@ -70,19 +70,14 @@ proc preset::find {frequency} {
         if {![dict exists $tried $code]} {
             dict set tried $code [preset::sweep $code]
         }
-        set sweep [dict get $tried $code]
-        lassign $sweep levels frequencies
-        set centre [lindex $frequencies 1]
+        set centre [lindex [dict get $tried $code] 1 1]
 
         # Step one code towards the frequency, more capacitance for a lower one
         set next [expr {$centre > $frequency ? $code + 1 : $code - 1}]
         if {$next < 0 || $next > 15} {
             break
         }
-        if {[preset::vtune_of $sweep $frequency] ne "" && [dict exists $tried $next]} {
-            break
-        }
-        if {[preset::vtune_of $sweep $frequency] eq "" && [dict exists $tried $next]} {
+        if {[dict exists $tried $next]} {
             break
         }
         set code $next
