@@ -159,7 +159,7 @@ proc top::run {name settings} {
     return [raw::plot [raw::read_file $raw] tran]
 }
 
-# Refuse a log that reports an error or a failed operating point
+# Refuse a log that reports an error
 proc top::check_log {log} {
     set channel [open $log]
     set text [read $channel]

@@ -69,9 +69,8 @@ puts "startup_ns = [format %.2f $worst]"
 # Lock range at -35 dBm from a chirp through 1.60 GHz
 set best {}
 dict for {code pair} $ranges {
-    lassign $pair atLow atHigh
-    if {($atLow - 1.6e9) * ($atHigh - 1.6e9) <= 0} {
-        set level [expr {[lindex $levels 0] + ([lindex $levels 1] - [lindex $levels 0]) * (1.6e9 - $atLow) / ($atHigh - $atLow)}]
+    set level [preset::vtune_of [list $levels $pair] 1.6e9]
+    if {$level ne ""} {
         set distance [expr {abs($level - 0.5 * $vdd)}]
         if {$best eq "" || $distance < [lindex $best 2]} {
             set best [list $code $level $distance]

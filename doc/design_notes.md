@@ -58,6 +58,12 @@ These notes keep each design failure met while building kaplock, with its cause 
 
 **Slow tail of the locked loop near the null.** When the copy nearly matches the interferer (trim runs at codes 9 to 11), vtune still moves 2 to 8 mV over the DFT window after 600 ns at ss_cold, ff_hot and two mismatch samples (cancel bench runs `locked_9` and `locked_11`), and the lock check refuses those runs. The detector's signal chain limits, so its gain falls with the residual near the null. A longer settle or a loop gain that holds near the null is the next step.
 
+## Measurements
+
+**Tank purity counted integration error.** The first single-tone check after the handover took the tone's share of the tank's total power, from a trapezoidal mean of the squared waveform. At a 25 ps step that mean runs about 1% high, so a tank whose other tones and harmonics were all 38 dB or more down read only 19.7 dB (handover bench, tt, trial run). The check now takes the strongest one-bin DFT at whole multiples of 1/window within 200 MHz of the interferer, where a steady tone leaks nothing, and reads 101.9 dB on the same run.
+
+**Window end lost to rounding.** A window whose end was computed as a sum of dwell times could exceed the run's last time point by a rounding error and be refused as outside the run. The window check now forgives one part in 10^9 of the window.
+
 ## CPU time of the benches
 
 Times are the sums of the ngspice run times of each bench instance in the whole `signoff run` of the CI run of commit 97a5573 (clean clone, 8 cores with up to eight runs at once, schematic), taken from the command logs, so they are close to CPU time.
