@@ -63,7 +63,7 @@ The published design was built in a 0.18 um process with on-chip spirals. kaploc
 
 Both plots are drawn by `make plots` (doc/plots/plots.tcl with gnuplot) from the raw files of the cancel and tune benches at tt in the sign-off run that the README's table names. They are from the schematic.
 
-The signed-off rows and their figures at every corner are in the results table of the README, from one whole sign-off run on the schematic. The figures below come from block runs on the schematic at tt unless they name another corner.
+The signed-off rows and their figures at every corner are in the results table of the README, from one whole sign-off run on the schematic. The figures below come from runs of each block alone in test decks that were used while designing and are not kept in the repository, on the schematic at tt unless they name another corner. The trim figures come from the trim bench.
 
 | block | figure | value |
 |---|---|---|
