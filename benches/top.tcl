@@ -1,6 +1,7 @@
 # Transient runs of the whole macro
 
 source [file join [file dirname [info script]] .. meas figures.tcl]
+source [file join [file dirname [info script]] .. meas log.tcl]
 
 namespace eval top {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -159,16 +160,9 @@ proc top::run {name settings} {
     return [raw::plot [raw::read_file $raw] tran]
 }
 
-# Refuse a log that reports an error
+# Refuse a log that reports an error or a failed operating point
 proc top::check_log {log} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{(?m)^\s*Error} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*ERROR}} {
-        if {[regexp $pattern $text line]} {
-            error "ngspice reported '$line'; see $log"
-        }
-    }
+    log::check $log
 }
 
 # Differential waveform of two saved nodes

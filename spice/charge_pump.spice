@@ -6,13 +6,13 @@ XMIP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMIN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference diode, 16 units of 3.1 uA
-XMD0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * locked pair, degenerated
 * The detector saturates far from the null in lock, so the locked pair carries 31 uA
 * for slew but keeps about 0.09 mA/V through 12.7 kohm between its sources.
-XMTL1 cl1t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTL2 cl2t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL1 cl1t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL2 cl2t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSL1 cl1 en cl1t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSL2 cl2 en cl2t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 pa detp cl1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -21,12 +21,12 @@ XRdeg cl1 cl2 vss sky130_fd_pr__res_high_po_0p35 l=12
 
 * acquisition tail, 9 units, about 0.3 mA/V with the locked pair
 * its reference is stolen by XMR as ramp rises, so Gm falls to the locked pair's
-XMA0 pa0 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA0 pa0 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA1 pa0 pa0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2 na0 pa0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMA3 na0 na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3 na0 na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR na0 ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTA ct na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA ct na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail switch
 XMSW cs en ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,7 +5,7 @@
 * ib only sets the current of the PMOS loads
 XMref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 100 uA into the PMOS diode
-XMmir vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmir vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one finger of the loads, 2.7 mA a side
 * 0.25 um length because vdd moved the 0.15 um mirror by -26% to +41% over corners
 XMpdio vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -17,7 +17,7 @@ XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMnp ap inp vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264
 * load that adds its own gm, 16 mS
 * drawn as m copies of the diode finger because a multi-finger device mirrors 30 to 50% high in this kit
-XMpp ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 m=28 ad=1.16 as=1.16 pd=8.3 ps=8.3
+XMpp ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 m=28 mult=28 ad=1.16 as=1.16 pd=8.3 ps=8.3
 * about 350 ohm for 15 dB to node A and the 50 ohm match
 XRfp ap inp vss sky130_fd_pr__res_high_po_5p73 l=5
 * 1.2 pF against 330 fF of PMOS gate
@@ -27,7 +27,7 @@ XRbp vbp gp vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * n side
 XMnn an inn vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264
-XMpn an gn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 m=28 ad=1.16 as=1.16 pd=8.3 ps=8.3
+XMpn an gn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 m=28 mult=28 ad=1.16 as=1.16 pd=8.3 ps=8.3
 XRfn an inn vss sky130_fd_pr__res_high_po_5p73 l=5
 XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRbn vbp gn vss sky130_fd_pr__res_high_po_0p35 l=10

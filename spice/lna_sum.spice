@@ -15,14 +15,14 @@ XCcp ap gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRbp vg gp vss sky130_fd_pr__res_high_po_0p35 l=10
 * 1.75 mA, about 15 mS
 * drawn as m copies of the reference finger because a multi-finger device mirrors 30 to 50% high in this kit
-XMinp mp gp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=35 ad=0.22 as=0.22 pd=1.79 ps=1.79
+XMinp mp gp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=35 mult=35 ad=0.22 as=0.22 pd=1.79 ps=1.79
 * cascode for reverse isolation from the summing node
 XMcp outp vdd mp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
 * n side
 XCcn an gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRbn vg gn vss sky130_fd_pr__res_high_po_0p35 l=10
-XMinn mn gn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=35 ad=0.22 as=0.22 pd=1.79 ps=1.79
+XMinn mn gn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=35 mult=35 ad=0.22 as=0.22 pd=1.79 ps=1.79
 XMcn outn vdd mn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
 * summing load

@@ -59,30 +59,30 @@ XRL1P vdd l1n vss sky130_fd_pr__res_high_po_0p69 l=2.86
 XRL1N vdd l1p vss sky130_fd_pr__res_high_po_0p69 l=2.86
 XML1P l1n xtp tl1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XML1N l1p xtn tl1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMTL1 tl1 ib el1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMEL1 el1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTL1 tl1 ib el1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMEL1 el1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * limiter, second stage
 XRL2P vdd lon vss sky130_fd_pr__res_high_po_0p69 l=2.86
 XRL2N vdd lop vss sky130_fd_pr__res_high_po_0p69 l=2.86
 XML2P lon l1p tl2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XML2N lop l1n tl2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMTL2 tl2 ib el2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMEL2 el2 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTL2 tl2 ib el2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMEL2 el2 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * signal, first stage with the select
 XRS1P vdd s1n vss sky130_fd_pr__res_high_po_0p69 l=2.86
 XRS1N vdd s1p vss sky130_fd_pr__res_high_po_0p69 l=2.86
 XMAP s1n gap ta vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMAN s1p gan ta vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMTA ta ib sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSA sa sense_b es1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTA ta ib sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSA sa sense_b es1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * crossed against the acquisition pair because the residual at outp carries the main path inverted
 XMLP s1p glp tk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMLN s1n gln tk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMTK tk ib sk vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSK sk sense es1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMES1 es1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTK tk ib sk vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSK sk sense es1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMES1 es1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * signal, second stage
 * the common resistor drops the output common mode by 0.2 V for the Gilbert pair
@@ -92,15 +92,15 @@ XRS2P s2top sgn vss sky130_fd_pr__res_high_po_0p69 l=2.86
 XRS2N s2top sgp vss sky130_fd_pr__res_high_po_0p69 l=2.86
 XMS2P sgn s1p ts2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMS2N sgp s1n ts2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMTS2 ts2 ib es2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMES2 es2 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS2 ts2 ib es2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMES2 es2 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gilbert pair
 * 8 um of gate per side, equal to the quad, so both chains see one load
 XMGP d1 sgp tg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMGN d2 sgn tg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMTG tg ib eg vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMEG eg en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTG tg ib eg vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMEG eg en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switching quad
 XMQ1 detp lop d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -32,7 +32,7 @@ XML2P t2 sense_b tlo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 
 * bias
 * diode of five units, each tail one unit of 10 uA
-XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBQ pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas figures.tcl]
+source [file join $root meas log.tcl]
 
 set cases [file join $root tests cases]
 set work [file join $root build tests]
@@ -208,6 +209,20 @@ check missing_raw {
 }
 check missing_vector {
     expect_error "a missing vector" {raw::vector $twoTone v(nothing)} "*no vector*"
+}
+
+# Log check
+check log_accepts_clean_run {
+    log::check [file join $work two_tone.log]
+}
+check log_refuses_transient_op {
+    expect_error "a log with a failed operating point" {log::check [file join $cases transient_op.log]} "*Transient op started*"
+}
+check log_refuses_error {
+    expect_error "a log with an error" {log::check [file join $cases error.log]} "*Error*"
+}
+check log_missing {
+    expect_error "a missing log" {log::check [file join $work none.log]} "*missing*"
 }
 
 if {[llength $misses]} {
