@@ -26,11 +26,16 @@ time-cancel:
 	/usr/bin/time -v $(SIGNOFF) sim signoff/kaplock.toml cancel --corner ss_hot --out build/timing/cancel_ss_hot \
 	    2>&1 | tee build/timing/cancel_ss_hot.log | grep -E 'suppression_db|User time|System time|Elapsed'
 
-# Handover at the extreme corners, recorded in doc/design_notes.md
+# Handover at the extreme corners and band edges, recorded in doc/design_notes.md
 handover-corners:
-	for corner in ss_cold ff_hot; do \
-	    $(SIGNOFF) sim signoff/kaplock.toml handover --corner $$corner --out build/handover/$$corner | tee build/handover_$$corner.log; \
-	done
+	mkdir -p build/handover
+	for corner in ss_cold ss_hot ff_hot; do \
+	    for interferer in 1.5e9 1.7e9; do \
+	        KAPLOCK_INTERFERER_HZ=$$interferer $(SIGNOFF) sim signoff/kaplock.toml handover --corner $$corner \
+	            --out build/handover/$${corner}_$$interferer > build/handover/$${corner}_$$interferer.log 2>&1 & \
+	    done; \
+	done; wait
+	grep -H -E 'suppression_db|tank_others_db|locked|Error|error' build/handover/*.log
 
 # Datasheet plots from the last signoff run (needs gnuplot)
 plots:

@@ -8,30 +8,38 @@ set interferer 1.6e9
 set desired 1.3e9
 set upper 1.9e9
 set tones [list $interferer -35 $desired -60 $upper -60]
-set settle 600e-9
+set settle 400e-9
 set window 200e-9
+set referenceSettle 50e-9
+set referenceWindow 100e-9
 set step 25e-12
-set firstTrim 4
-set secondTrim 11
+set firstTrim 8
 
 top::setup
 set vdd $top::vdd
 set saves {v(out_p) v(out_n) v(xk.tankp) v(xk.tankn) v(vtune) i(vdd)}
+
+# Neighbours of the chosen code only at the nominal typical run
+set nominal [expr {$::env(SIGNOFF_CORNER) eq "tt" && ![top::mismatch]}]
 
 # Find the code and vtune of 1.60 GHz from free-running runs
 lassign [preset::find $interferer] code vtune
 puts [format "preset: code %d, vtune %.3f V" $code $vtune]
 
 # Measure the interferer with the injection path off
-set stop [expr {100e-9 + $window}]
+set stop [expr {$referenceSettle + $referenceWindow}]
 set plot [top::run reference [dict create bank $code gain 0 aux_en 0 osc_en 0 sense 0 preset 0 \
     tones $tones stop $stop step $step save $saves]]
 set out [top::differential $plot out_p out_n]
 set time [raw::vector $plot time]
-set start [expr {$stop - $window}]
+set start [expr {$stop - $referenceWindow}]
 set main [tone::amplitude $time $out $interferer $start $stop]
 puts [format "reference: interferer %.3f mV at the output, desired %.3f mV" \
     [expr {1e3 * [tone::magnitude $main]}] [expr {1e3 * [tone::magnitude [tone::amplitude $time $out $desired $start $stop]]}]]
+
+# Complex gain of injection_buffer at every code
+set gains [top::buffer_gains]
+puts "buffer gains (dB): [join [lmap gain $gains {format %.2f [figures::db [tone::magnitude $gain]]}] { }]"
 
 # Run locked at one gain code and check the lock before any DFT
 proc locked_run {gain} {
@@ -55,20 +63,23 @@ proc locked_run {gain} {
     lassign [figures::ratio $residual $main] real imaginary
     set copy [list [expr {1.0 - $real}] [expr {-$imaginary}]]
     puts [format "locked_%d: copy %.2f dB and %.1f degrees against the main path" $gain [figures::db [tone::magnitude $copy]] [tone::phase_deg $copy]]
-    dict set results $gain [dict create plot $plot start $start stop $stop residual $residual ratio [figures::ratio $residual $main]]
+    dict set results $gain [dict create plot $plot start $start stop $stop residual $residual copy $copy]
     return [dict get $results $gain]
 }
 set results [dict create]
 
-# Trim from the complex residual of two locked runs
+# Trim from one locked run and the buffer's gains
 set first [locked_run $firstTrim]
-set second [locked_run $secondTrim]
-set trim [figures::trim_code $firstTrim [dict get $first ratio] $secondTrim [dict get $second ratio]]
+set trim [figures::trim_from_gains $firstTrim [dict get $first copy] $gains]
 set chosen [dict get $trim code]
-puts [format "trim: code %d (exact %.2f)" $chosen [dict get $trim exact]]
+puts [format "trim: code %d, predicted residual %.1f dB" $chosen [figures::db [dict get $trim residual]]]
 
-# Suppression at the chosen code and both neighbours
-foreach gain [list [expr {$chosen - 1}] $chosen [expr {$chosen + 1}]] {
+# Suppression at the chosen code, and at its neighbours at the nominal typical run
+set codes [list $chosen]
+if {$nominal} {
+    set codes [list [expr {$chosen - 1}] $chosen [expr {$chosen + 1}]]
+}
+foreach gain $codes {
     if {$gain < 0 || $gain > 15} {
         continue
     }
@@ -97,5 +108,6 @@ foreach gain [list [expr {$chosen - 1}] [expr {$chosen + 1}]] name {suppression_
 puts "gain_1p3_db = [format %.3f [figures::gain_db [tone::magnitude [tone::amplitude $time $out $desired $start $stop]] $emf]]"
 puts "gain_1p9_db = [format %.3f [figures::gain_db [tone::magnitude [tone::amplitude $time $out $upper $start $stop]] $emf]]"
 puts "power_mw = [format %.3f [expr {1e3 * $vdd * [tone::mean $cutTimes $cutSupply]}]]"
+puts "copy_phase_deg = [format %.2f [tone::phase_deg [dict get $run copy]]]"
 puts "trim_code = $chosen"
 puts "locked = 1"

@@ -4,7 +4,11 @@
 source [file join [file dirname [info script]] top.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 
+# Interferer at 1.60 GHz unless the make target that sweeps it sets another
 set interferer 1.6e9
+if {[info exists ::env(KAPLOCK_INTERFERER_HZ)]} {
+    set interferer $::env(KAPLOCK_INTERFERER_HZ)
+}
 set tones [list $interferer -35 1.3e9 -60]
 set window 200e-9
 set step 25e-12
@@ -21,7 +25,7 @@ set saves {v(out_p) v(out_n) v(xk.tankp) v(xk.tankn) v(vtune)}
 
 # Bank code of 1.60 GHz from free-running runs, standing in for band_select
 lassign [preset::find $interferer] code -
-puts "bank code $code, gain code $gain"
+puts "interferer [expr {$interferer / 1e9}] GHz, bank code $code, gain code $gain"
 
 # Reference with the injection path off
 set referenceStop [expr {100e-9 + $window}]

@@ -32,6 +32,73 @@ proc top::setup {} {
     puts "corner $::env(SIGNOFF_CORNER), vdd $vdd V, folder $folder"
 }
 
+# True when the corner's header draws mismatch
+proc top::mismatch {} {
+    variable header
+    set channel [open $header]
+    set text [read $channel]
+    close $channel
+    return [regexp {(?i)\.param\s+MC_MM_SWITCH\s*=\s*1} $text]
+}
+
+# Complex gain of injection_buffer at each of its 16 codes, from one .ac run of the block
+proc top::buffer_gains {} {
+    variable folder
+    variable header
+    variable netlist
+    set deck "* injection_buffer gain at every code\n"
+    append deck ".include \"$header\"\n.include \"$netlist\"\n"
+    append deck "Vdd vdd 0 {vdd}\nIbias vdd ib 50u\n"
+
+    # Tank stood in for by its loss per side, centred at vdd like the tank
+    append deck "Vtankp drivep vdd dc 0 ac 0.5\nVtankn driven vdd dc 0 ac 0.5 180\n"
+    append deck "Rtankp drivep tankp 201\nRtankn driven tankn 201\n"
+    foreach bit {0 1 2 3} {
+        append deck "Vg$bit g$bit 0 0\n"
+    }
+    append deck "Ven en 0 {vdd}\n"
+    append deck "Xbuffer tankp tankn outp outn g0 g1 g2 g3 en ib vdd 0 injection_buffer\n"
+
+    # Summing load stood in for by its coils, capacitance and the mixer
+    append deck "Vsensep outp loadp 0\nVsensen outn loadn 0\n"
+    append deck "XLoadp vdd loadp coil l=3n q=10\nXLoadn vdd loadn coil l=3n q=10\n"
+    append deck "Csump loadp 0 1.75p\nCsumn loadn 0 1.75p\nCmixp loadp 0 250f\nCmixn loadn 0 250f\nRmix loadp loadn 2k\n"
+    append deck ".control\nset num_threads=1\n"
+    for {set code 0} {$code < 16} {incr code} {
+        foreach bit {0 1 2 3} {
+            append deck "alter vg$bit dc = [expr {($code >> $bit) & 1 ? $top::vdd : 0}]\n"
+        }
+        append deck "ac lin 1 1.6g 1.6g\n"
+        append deck "let gain = (i(vsensep) - i(vsensen))/(v(tankp) - v(tankn))\n"
+        append deck "let gain_re = real(gain)\nlet gain_im = imag(gain)\n"
+        append deck "echo \"buffer_gain $code \$&gain_re \$&gain_im\"\n"
+    }
+    append deck ".endc\n.end\n"
+
+    set path [file join $folder buffer_gains.sp]
+    set log [file join $folder buffer_gains.log]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    puts "running buffer_gains"
+    if {[catch {exec ngspice -b $path >& $log} message]} {
+        error "ngspice failed on buffer_gains ($message); see $log"
+    }
+    top::check_log $log
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set gains {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {![regexp "(?m)^buffer_gain $code (\\S+) (\\S+)\\s*\$" $text -> real imaginary]
+            || ![string is double -strict $real] || ![string is double -strict $imaginary]} {
+            error "no buffer gain for code $code in $log"
+        }
+        lappend gains [list $real $imaginary]
+    }
+    return $gains
+}
+
 # Source amplitude per side for a level in dBm into 100 ohm differential
 proc top::emf_per_side {dbm} {
     set watts [expr {1e-3 * pow(10, $dbm / 10.0)}]
@@ -55,10 +122,9 @@ proc top::control {name steps} {
 # Write and run one deck of the whole macro
 #   settings: dict of bank, gain, aux_en, osc_en, sense, preset (each a value or a list time bit ...),
 #   tones (list of frequency dBm), chirp (first rate dBm begin), kick_at (a 1 mV, 0.5 ns pulse), vtune (a held level or empty), ic (node value ...), stop, step, save
-proc top::run {name settings} {
+proc top::deck {name settings} {
     variable root
     variable vdd
-    variable folder
     variable header
     variable netlist
     variable bankUnits
@@ -86,7 +152,9 @@ proc top::run {name settings} {
         set at [dict get $settings kick_at]
         lappend plus "(time > $at && time < $at+0.5e-9 ? 1e-3 : 0)"
     }
-    if {[llength $plus]} {
+    if {[dict exists $settings ac_source]} {
+        append deck "Vsp emf_p 0 dc 0 ac 0.5\nVsn emf_n 0 dc 0 ac -0.5\n"
+    } elseif {[llength $plus]} {
         append deck "Bsp emf_p 0 v = [join $plus { + }]\n"
         append deck "Bsn emf_n 0 v = -([join $plus { + }])\n"
     } else {
@@ -121,7 +189,9 @@ proc top::run {name settings} {
     }
 
     # vtune held by the bench, or left to the loop
-    if {[dict exists $settings vtune] && [dict get $settings vtune] ne ""} {
+    if {[dict exists $settings vtune_dc]} {
+        append deck "Vhold vtune 0 dc [dict get $settings vtune_dc]\n"
+    } elseif {[dict exists $settings vtune] && [dict get $settings vtune] ne ""} {
         append deck "Vhold vtune 0 pwl([dict get $settings vtune])\n"
     }
 
@@ -138,6 +208,13 @@ proc top::run {name settings} {
     if {[dict exists $settings ic]} {
         append deck ".ic [join [lmap {node value} [dict get $settings ic] {string cat v( $node )= $value}] { }]\n"
     }
+    return $deck
+}
+
+# Write and run one transient of the whole macro
+proc top::run {name settings} {
+    variable folder
+    set deck [top::deck $name $settings]
     append deck ".save [join [dict get $settings save] { }]\n"
     append deck ".options method=trap\n"
     append deck ".tran [dict get $settings step] [dict get $settings stop] 0 [dict get $settings step]\n.end\n"
@@ -158,6 +235,55 @@ proc top::run {name settings} {
     top::check_log $log
     puts [format "  %s took %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
     return [raw::plot [raw::read_file $raw] tran]
+}
+
+# Small-signal transfer from node A to the tank at each held vtune, osc_en low
+#   returns one list of frequencies and, for each level, the list of complex ratios
+proc top::tank_sweep {name bank levels first last points} {
+    variable folder
+    set settings [dict create bank $bank gain 0 aux_en 1 osc_en 0 sense 0 preset 0 ac_source 1 vtune_dc [lindex $levels 0]]
+    set deck [top::deck $name $settings]
+    set raw [file join $folder $name.raw]
+    append deck ".control\nset num_threads=1\nset appendwrite\n"
+    foreach level $levels {
+        append deck "alter vhold dc = $level\n"
+        append deck "ac lin $points $first $last\n"
+        append deck "write $raw v(xk.tankp) v(xk.tankn) v(xk.ap) v(xk.an)\n"
+    }
+    append deck ".endc\n.end\n"
+
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    file delete $raw
+    puts "running $name"
+    if {[catch {exec ngspice -b $path >& $log} message]} {
+        error "ngspice failed on $name ($message); see $log"
+    }
+    top::check_log $log
+
+    set plots [lmap plot [raw::read_file $raw] {
+        if {![string match -nocase "ac*" [dict get $plot plotname]]} continue
+        set plot
+    }]
+    if {[llength $plots] != [llength $levels]} {
+        error "$name wrote [llength $plots] AC plots for [llength $levels] levels of vtune"
+    }
+    set frequencies [lmap value [raw::vector [lindex $plots 0] frequency] {lindex $value 0}]
+    set ratios {}
+    foreach plot $plots {
+        set ratio {}
+        foreach tp [raw::vector $plot v(xk.tankp)] tn [raw::vector $plot v(xk.tankn)] \
+                ap [raw::vector $plot v(xk.ap)] an [raw::vector $plot v(xk.an)] {
+            set tank [list [expr {[lindex $tp 0] - [lindex $tn 0]}] [expr {[lindex $tp 1] - [lindex $tn 1]}]]
+            set node [list [expr {[lindex $ap 0] - [lindex $an 0]}] [expr {[lindex $ap 1] - [lindex $an 1]}]]
+            lappend ratio [figures::ratio $tank $node]
+        }
+        lappend ratios $ratio
+    }
+    return [list $frequencies $ratios]
 }
 
 # Refuse a log that reports an error or a failed operating point

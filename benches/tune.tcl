@@ -66,7 +66,7 @@ foreach code {0 15} {
 }
 puts "startup_ns = [format %.2f $worst]"
 
-# Lock range at -35 dBm from a chirp through 1.60 GHz
+# Code whose free-running range puts 1.60 GHz nearest mid-window
 set best {}
 dict for {code pair} $ranges {
     set level [preset::vtune_of [list $levels $pair] 1.6e9]
@@ -80,11 +80,35 @@ dict for {code pair} $ranges {
 if {$best eq ""} {
     error "no code reaches 1.60 GHz between the thresholds"
 }
-lassign $best code level
+set code [lindex $best 0]
+
+# Acquisition tank against vtune, from small-signal runs with osc_en low
+set shares {0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}
+set sweepLevels [lmap share $shares {expr {$share * $vdd}}]
+for {set attempt 0} {$attempt < 3} {incr attempt} {
+    lassign [top::tank_sweep acquisition_$code $code $sweepLevels 1.2e9 2.1e9 361] frequencies ratios
+    set resonances [lmap ratio $ratios {figures::peak $frequencies $ratio}]
+    puts [format "code %d, acquisition tank: %s GHz" $code [join [lmap f $resonances {format %.4f [expr {$f / 1e9}]}] /]]
+    set acquisition [preset::vtune_of [list $sweepLevels $resonances] 1.6e9]
+    if {$acquisition ne "" && abs($acquisition / $vdd - 0.5) <= 0.2} {
+        break
+    }
+    set code [expr {[lindex $resonances 6] > 1.6e9 ? $code + 1 : $code - 1}]
+}
+if {$acquisition eq ""} {
+    error "the acquisition tank of code $code does not reach 1.60 GHz between [lindex $shares 0] and [lindex $shares end] of vdd"
+}
+set steepest [figures::steepest $sweepLevels $resonances]
+puts [format "code %d: acquisition at 1.60 GHz with vtune %.3f V, steepest slope at %.3f V" $code $acquisition $steepest]
+puts "varactor_offset = [format %.4f [expr {abs($steepest / $vdd - 0.5)}]]"
+
+# Lock range at -35 dBm from a chirp through 1.60 GHz, vtune held where acquisition leaves it
+set level $acquisition
 set begin 100e-9
-set span 50e6
-set rate [expr {2 * $span / 600e-9}]
-set stop [expr {$begin + 600e-9}]
+# The chirp reaches 70 MHz to each side, because the oscillator runs about 15 MHz below the acquisition tank
+set span 70e6
+set rate [expr {100e6 / 600e-9}]
+set stop [expr {$begin + 2 * $span / $rate}]
 set plot [top::run lock_range [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune "0 $level" \
     chirp [list [expr {1.6e9 - $span}] $rate -35 $begin] \
     ic [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]] stop $stop step $step save $saves]]
@@ -98,5 +122,6 @@ proc injected {time} {
 set track [tone::frequency_track $times $tank [expr {$begin + 20e-9}] $stop 5e-9]
 lassign [tone::locked_span $track injected 2e6] low high
 puts [format "code %d, vtune %.3f V: free-running %.4f GHz, follows %.4f to %.4f GHz" $code $level [expr {$free / 1e9}] [expr {$low / 1e9}] [expr {$high / 1e9}]]
+puts "shift_mhz = [format %.2f [expr {($free - 1.6e9) / 1e6}]]"
 puts "lock_range_low_mhz = [format %.2f [expr {($free - $low) / 1e6}]]"
 puts "lock_range_high_mhz = [format %.2f [expr {($high - $free) / 1e6}]]"

@@ -77,8 +77,8 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - Window, detector and pump headroom at 1.62 V.
      - loses margin
      - Ratiometric thresholds, AC-coupled detector inputs, pump compliance over the tracking window.
-     - comparator and pump block runs
-     - done at tt (36.6 dB after the handover), extreme corners open1
+     - comparator and pump block runs, the search thresholds seen by the tune bench at every corner
+     - done (every comparator threshold within 1.2 mV at every corner, comparator block run)
    * - SR-1
      - The tank's swing returns through ilo_injection's gate-drain capacitance to node A and moves the phase null during the ramp.
      - blocks acquisition at some corners

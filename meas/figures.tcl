@@ -53,26 +53,117 @@ proc figures::tuning {ranges} {
     return [dict create f_min [tcl::mathfunc::min {*}$lows] f_max [tcl::mathfunc::max {*}$highs] overlap $overlap]
 }
 
-# Trim code from two locked runs, each r/M = 1 - a exp(j phi)
-proc figures::trim_code {first residualFirst second residualSecond {codes 16}} {
-    if {$first == $second} {
-        error "the trim needs runs at two different codes"
+# Frequency of a response's largest magnitude, by a parabola through the top three points
+proc figures::peak {frequencies values} {
+    if {[llength $frequencies] != [llength $values] || [llength $values] < 3} {
+        error "a peak needs three or more points and one value for each frequency"
     }
-    set levels {}
-    foreach residual [list $residualFirst $residualSecond] {
-        lassign $residual real imaginary
-        lappend levels [figures::db [expr {hypot(1.0 - $real, -$imaginary)}]]
+    set magnitudes {}
+    foreach value $values {
+        if {[llength $value] == 2} {
+            lappend magnitudes [expr {hypot([lindex $value 0], [lindex $value 1])}]
+        } elseif {[string is double -strict $value]} {
+            lappend magnitudes [expr {abs($value)}]
+        } else {
+            error "a response value '$value' is neither real nor a complex pair"
+        }
     }
-    lassign $levels levelFirst levelSecond
-    if {$levelFirst == $levelSecond} {
-        error "the copy did not change between codes $first and $second"
+    set top 0
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        if {[lindex $magnitudes $i] > [lindex $magnitudes $top]} {
+            set top $i
+        }
+    }
+    if {$top == 0 || $top == [llength $magnitudes] - 1} {
+        error "the response peaks at the edge of the sweep ([lindex $frequencies $top])"
+    }
+    return [figures::vertex {*}[lrange $frequencies $top-1 $top+1] {*}[lrange $magnitudes $top-1 $top+1]]
+}
+
+# Abscissa of the vertex of a parabola through three points
+proc figures::vertex {x0 x1 x2 y0 y1 y2} {
+    set denominator [expr {($x0 - $x1) * ($x0 - $x2) * ($x1 - $x2)}]
+    if {$denominator == 0} {
+        error "three points with equal abscissae have no parabola"
+    }
+    set a [expr {($x2 * ($y1 - $y0) + $x1 * ($y0 - $y2) + $x0 * ($y2 - $y1)) / $denominator}]
+    set b [expr {($x2 * $x2 * ($y0 - $y1) + $x1 * $x1 * ($y2 - $y0) + $x0 * $x0 * ($y1 - $y2)) / $denominator}]
+    if {$a == 0} {
+        error "three points on a line have no vertex"
+    }
+    return [expr {-$b / (2.0 * $a)}]
+}
+
+# Level of the steepest slope of frequency against vtune
+proc figures::steepest {levels frequencies} {
+    if {[llength $levels] != [llength $frequencies] || [llength $levels] < 4} {
+        error "the steepest slope needs four or more levels and one frequency for each"
+    }
+    foreach level $levels frequency $frequencies {
+        if {![string is double -strict $level] || ![string is double -strict $frequency]} {
+            error "a level or frequency ('$level', '$frequency') is not a number"
+        }
     }
 
-    # Interpolate the copy's level, linear in dB, to 0 dB
-    set exact [expr {$first - $levelFirst * ($second - $first) / double($levelSecond - $levelFirst)}]
-    set code [expr {round($exact)}]
-    set code [expr {max(0, min($codes - 1, $code))}]
-    return [dict create code $code exact $exact]
+    # Sort by level, so either order of the sweep serves
+    set pairs [lsort -real -index 0 [lmap level $levels frequency $frequencies {list $level $frequency}]]
+    set middles {}
+    set slopes {}
+    for {set i 1} {$i < [llength $pairs]} {incr i} {
+        lassign [lindex $pairs $i-1] v0 f0
+        lassign [lindex $pairs $i] v1 f1
+        if {$v1 == $v0} {
+            error "two frequencies were given at the level $v0"
+        }
+        lappend middles [expr {0.5 * ($v0 + $v1)}]
+        lappend slopes [expr {abs($f1 - $f0) / ($v1 - $v0)}]
+    }
+    set top 0
+    for {set i 1} {$i < [llength $slopes]} {incr i} {
+        if {[lindex $slopes $i] > [lindex $slopes $top]} {
+            set top $i
+        }
+    }
+    if {$top == 0 || $top == [llength $slopes] - 1} {
+        return [lindex $middles $top]
+    }
+    return [figures::vertex {*}[lrange $middles $top-1 $top+1] {*}[lrange $slopes $top-1 $top+1]]
+}
+
+# Trim code from one locked run and the buffer's complex gain at every code
+#   copy: the copy over the main path at code first, as a complex pair (1 - r/M)
+#   gains: complex pairs of the buffer's gain, one for each code from 0
+proc figures::trim_from_gains {first copy gains} {
+    if {[llength $gains] < 2} {
+        error "the trim needs the buffer's gain at two or more codes"
+    }
+    foreach gain $gains {
+        if {[llength $gain] != 2 || ![string is double -strict [lindex $gain 0]] || ![string is double -strict [lindex $gain 1]]} {
+            error "a buffer gain '$gain' is not a complex pair"
+        }
+    }
+    if {$first < 0 || $first >= [llength $gains]} {
+        error "code $first has no buffer gain"
+    }
+    set reference [lindex $gains $first]
+
+    # Predict the copy at each code and keep the smallest residual
+    set best {}
+    for {set code 0} {$code < [llength $gains]} {incr code} {
+        lassign [figures::product $copy [figures::ratio [lindex $gains $code] $reference]] real imaginary
+        set residual [expr {hypot(1.0 - $real, -$imaginary)}]
+        if {$best eq "" || $residual < [lindex $best 1]} {
+            set best [list $code $residual]
+        }
+    }
+    return [dict create code [lindex $best 0] residual [lindex $best 1]]
+}
+
+# Product of two complex pairs
+proc figures::product {first second} {
+    lassign $first a b
+    lassign $second c d
+    return [list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]]
 }
 
 # Complex ratio of two complex pairs

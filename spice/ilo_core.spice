@@ -29,10 +29,24 @@ XCout ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XMpairp tankp tankn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=48 mult=48 ad=0.725 as=0.7552 pd=5.29 ps=5.51
 XMpairn tankn tankp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=48 mult=48 ad=0.725 as=0.7552 pd=5.29 ps=5.51
 
+* varactor bias
+* Half the supply plus the Vgs of 20 varactor units at about 4 uA, so the
+* capacitance step sits mid-window at every supply and corner.
+XRhalftop vdd half vss sky130_fd_pr__res_high_po_0p35 l=19.2
+XRhalfbottom half vss vss sky130_fd_pr__res_high_po_0p35 l=19.2
+XRreplica vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=99
+XMreplica vbias vbias half vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=20 mult=20 ad=0.725 as=0.7703 pd=5.29 ps=5.621
+XCbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * varactors
-* inversion mode, about 10% of C_min between the search thresholds
-XMvarp vtune tankp vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 mult=32 ad=0.725 as=0.7703 pd=5.29 ps=5.621
-XMvarn vtune tankn vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 mult=32 ad=0.725 as=0.7703 pd=5.29 ps=5.621
+* inversion mode, gates AC-coupled from the tank and fed from vbias through 21 kohm
+* 40 units so that the coupling MIMs keep the tuning range of 32 direct ones
+XCcouplep tankp gatep sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XCcouplen tankn gaten sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XRgatep vbias gatep vss sky130_fd_pr__res_high_po_0p35 l=20
+XRgaten vbias gaten vss sky130_fd_pr__res_high_po_0p35 l=20
+XMvarp vtune gatep vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=40 mult=40 ad=0.725 as=0.7703 pd=5.29 ps=5.621
+XMvarn vtune gaten vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=40 mult=40 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 
 * fixed tank capacitance
 * Split between a MIM and an always-inverted NMOS so that the MIM stays
@@ -42,104 +56,97 @@ XMfixedp vss tankp vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=32 mult=32 ad=0.725
 XMfixedn vss tankn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=32 mult=32 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 
 * capacitor bank
-* Each unit steps about 4.5% of C_min. The 60 um switch keeps the unit's Q near 40,
+* Each unit steps about 4.9% of C_min. The 60 um switch keeps the unit's Q near 40,
 * and the small PMOS holds the off switch node at vdd so its junction stays reverse biased.
-XCunitp0 tankp bankp0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp0 tankp bankp0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp0 bankp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp0 bankp0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn0 tankn bankn0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn0 tankn bankn0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn0 bankn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn0 bankn0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp1 tankp bankp1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp1 tankp bankp1 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp1 bankp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp1 bankp1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn1 tankn bankn1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn1 tankn bankn1 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn1 bankn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn1 bankn1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp2 tankp bankp2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp2 tankp bankp2 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp2 bankp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp2 bankp2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn2 tankn bankn2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn2 tankn bankn2 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn2 bankn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn2 bankn2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp3 tankp bankp3 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp3 tankp bankp3 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp3 bankp3 b3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp3 bankp3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn3 tankn bankn3 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn3 tankn bankn3 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn3 bankn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn3 bankn3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp4 tankp bankp4 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp4 tankp bankp4 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp4 bankp4 b4 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp4 bankp4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn4 tankn bankn4 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn4 tankn bankn4 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn4 bankn4 b4 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn4 bankn4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp5 tankp bankp5 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp5 tankp bankp5 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp5 bankp5 b5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp5 bankp5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn5 tankn bankn5 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn5 tankn bankn5 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn5 bankn5 b5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn5 bankn5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp6 tankp bankp6 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp6 tankp bankp6 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp6 bankp6 b6 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp6 bankp6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn6 tankn bankn6 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn6 tankn bankn6 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn6 bankn6 b6 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn6 bankn6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp7 tankp bankp7 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp7 tankp bankp7 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp7 bankp7 b7 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp7 bankp7 b7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn7 tankn bankn7 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn7 tankn bankn7 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn7 bankn7 b7 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn7 bankn7 b7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp8 tankp bankp8 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp8 tankp bankp8 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp8 bankp8 b8 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp8 bankp8 b8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn8 tankn bankn8 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn8 tankn bankn8 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn8 bankn8 b8 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn8 bankn8 b8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp9 tankp bankp9 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp9 tankp bankp9 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp9 bankp9 b9 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp9 bankp9 b9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn9 tankn bankn9 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn9 tankn bankn9 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn9 bankn9 b9 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn9 bankn9 b9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp10 tankp bankp10 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp10 tankp bankp10 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp10 bankp10 b10 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp10 bankp10 b10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn10 tankn bankn10 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn10 tankn bankn10 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn10 bankn10 b10 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn10 bankn10 b10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp11 tankp bankp11 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp11 tankp bankp11 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp11 bankp11 b11 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp11 bankp11 b11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn11 tankn bankn11 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn11 tankn bankn11 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn11 bankn11 b11 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn11 bankn11 b11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp12 tankp bankp12 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp12 tankp bankp12 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp12 bankp12 b12 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp12 bankp12 b12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn12 tankn bankn12 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn12 tankn bankn12 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn12 bankn12 b12 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn12 bankn12 b12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp13 tankp bankp13 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp13 tankp bankp13 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp13 bankp13 b13 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp13 bankp13 b13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn13 tankn bankn13 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn13 tankn bankn13 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn13 bankn13 b13 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn13 bankn13 b13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitp14 tankp bankp14 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitp14 tankp bankp14 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchp14 bankp14 b14 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdp14 bankp14 b14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCunitn14 tankn bankn14 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCunitn14 tankn bankn14 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XMswitchn14 bankn14 b14 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 XMholdn14 bankn14 b14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads, 0.1 fF per um of route
-Cwtankp tankp vss 30f
-Cwtankn tankn vss 30f
-Cwtail tail vss 20f
-Cwtailgate tailgate vss 10f
-Cwramp ramp vss 20f
 
 .ends ilo_core

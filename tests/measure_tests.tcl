@@ -170,23 +170,77 @@ check tuning_gap_is_negative {
     expect_near "overlap" [dict get [figures::tuning $ranges] overlap] -0.01e9 1
 }
 
-# Trim code from two locked residuals
+# Resonance peak and the steepest slope of a tuning curve
+proc resonance_curve {centre q frequencies} {
+    return [lmap f $frequencies {
+        set detuning [expr {$q * ($f / $centre - $centre / $f)}]
+        list [expr {1.0 / (1 + $detuning * $detuning)}] [expr {-$detuning / (1 + $detuning * $detuning)}]
+    }]
+}
+check peak_known_answer {
+    set frequencies {}
+    for {set i 0} {$i <= 40} {incr i} {
+        lappend frequencies [expr {1.5e9 + $i * 5e6}]
+    }
+    expect_near "resonance" [figures::peak $frequencies [resonance_curve 1.6123e9 10 $frequencies]] 1.6123e9 0.3e6
+    expect_near "reversed sweep" [figures::peak [lreverse $frequencies] [lreverse [resonance_curve 1.6123e9 10 $frequencies]]] 1.6123e9 0.3e6
+}
+check peak_at_edge {
+    expect_error "a response rising to the end" {figures::peak {1 2 3 4} {0.1 0.2 0.3 0.4}} "*edge of the sweep*"
+    expect_error "a garbled value" {figures::peak {1 2 3} {0.1 x 0.3}} "*neither real*"
+}
+proc tuning_curve {levels centre width} {
+    return [lmap v $levels {expr {1.6e9 + 40e6 * tanh(($v - $centre) / $width)}}]
+}
+check steepest_known_answer {
+    set levels {0.36 0.45 0.54 0.63 0.72 0.81 0.90 0.99 1.08 1.17 1.26 1.35 1.44}
+    expect_near "steepest level" [figures::steepest $levels [tuning_curve $levels 1.00 0.12]] 1.00 0.02
+    expect_near "steepest level, sweep reversed" [figures::steepest [lreverse $levels] [lreverse [tuning_curve $levels 0.80 0.12]]] 0.80 0.02
+    # a falling curve has its steepest slope at the same place
+    expect_near "falling curve" [figures::steepest $levels [lmap f [tuning_curve $levels 1.20 0.12] {expr {3.2e9 - $f}}]] 1.20 0.02
+}
+check steepest_garbled {
+    expect_error "too few levels" {figures::steepest {0.5 0.6 0.7} {1 2 3}} "*four or more*"
+    expect_error "a missing frequency" {figures::steepest {0.5 0.6 0.7 0.8} {1 2 {} 3}} "*not a number*"
+}
+
+# Trim code from one locked run and the buffer's gains
+proc gains_in_db {levels phases} {
+    return [lmap level $levels phase $phases {
+        set magnitude [expr {pow(10, $level / 20.0)}]
+        set angle [expr {$phase * acos(-1) / 180}]
+        list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]
+    }]
+}
 check trim_known_answer {
-    # copy at -3 dB with code 4 and +1.2 dB with code 12, so 0 dB lies at code 9.71
-    set low [expr {pow(10, -3.0 / 20)}]
-    set high [expr {pow(10, 1.2 / 20)}]
-    set result [figures::trim_code 4 [list [expr {1 - $low}] 0] 12 [list [expr {1 - $high}] 0]]
-    expect_near "exact code" [dict get $result exact] 9.714 0.01
-    expect_near "code" [dict get $result code] 10 0
-    set result [figures::trim_code 12 [list [expr {1 - $high}] 0] 4 [list [expr {1 - $low}] 0]]
-    expect_near "exact code, runs in the other order" [dict get $result exact] 9.714 0.01
+    # steps of 0.6 dB; the copy at code 4 is 3 dB short, so code 9 gives exactly 0 dB
+    set gains [gains_in_db [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {0.6 * $code}}] [lrepeat 16 0]]
+    set copy [list [expr {pow(10, -3.0 / 20)}] 0]
+    set result [figures::trim_from_gains 4 $copy $gains]
+    expect_near "code" [dict get $result code] 9 0
+    expect_near "residual" [dict get $result residual] 0.0 1e-9
+    # a copy 3 dB too large from code 12 points down to code 7
+    set copy [list [expr {pow(10, 3.0 / 20)}] 0]
+    expect_near "code from above" [dict get [figures::trim_from_gains 12 $copy $gains] code] 7 0
+}
+check trim_ends_both_orders {
+    # a copy far too small picks the top code, and far too large the bottom one
+    set gains [gains_in_db [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {0.6 * $code}}] [lrepeat 16 0]]
+    expect_near "top code" [dict get [figures::trim_from_gains 0 {0.1 0} $gains] code] 15 0
+    expect_near "bottom code" [dict get [figures::trim_from_gains 15 {10.0 0} $gains] code] 0 0
 }
 check trim_with_phase {
-    # a copy of unit size rotated by 20 degrees still has a level of 0 dB
+    # a copy of 0 dB turned by 20 degrees leaves 2 sin(10 degrees), and the code does not rotate it back
+    set gains [gains_in_db {-3 0 3} {0 0 0}]
     set angle [expr {20 * acos(-1) / 180}]
-    set first [list [expr {1 - cos($angle)}] [expr {-sin($angle)}]]
-    set second [list [expr {1 - 1.5 * cos($angle)}] [expr {-1.5 * sin($angle)}]]
-    expect_near "exact code" [dict get [figures::trim_code 5 $first 9 $second] exact] 5.0 1e-6
+    set copy [list [expr {cos($angle)}] [expr {sin($angle)}]]
+    set result [figures::trim_from_gains 1 $copy $gains]
+    expect_near "code" [dict get $result code] 1 0
+    expect_near "residual" [dict get $result residual] [expr {2 * sin($angle / 2)}] 1e-9
+}
+check trim_garbled_gains {
+    expect_error "a gain that is no pair" {figures::trim_from_gains 0 {1 0} {{1 0} {1.1}}} "*not a complex pair*"
+    expect_error "a first code with no gain" {figures::trim_from_gains 5 {1 0} {{1 0} {1.1 0}}} "*no buffer gain*"
 }
 
 # Broken inputs must fail

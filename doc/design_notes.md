@@ -10,7 +10,7 @@ These notes keep each design failure met while building kaplock, with its cause 
 
 **PMOS threshold at -40 C.** pfet_01v8 needs about 1.4 V of source-gate voltage for 50 uA at ss, 1.62 V, -40 C, so a plain PMOS mirror left the bias block's NMOS in triode and every output 7% low (bias block run, ss_cold). The bias mirrors and the pump's mirrors use pfet_01v8_lvt, which needs L of 0.35 um or more.
 
-**MIM corners are not modelled.** Every corner section of sky130.lib.spice includes the nominal capacitor parameters, so the 11% MIM spread that the plan budgets is not seen in any run.
+**MIM corners.** An earlier note here said that no run sees the MIM's spread, because the process sections of sky130.lib.spice (tt, ss, ff) keep the capacitor nominal. That was wrong for this project's runs. signoff's corner headers load the kit's MIM and poly-resistor corners as well, so ss_cold and ss_hot raise cap_mim_m3_1 by 11.5% per area and ff_cold and ff_hot lower it by 11%, and the tuning rows have always seen that spread. Only a hand-made deck that loads `.lib ss` misses it.
 
 ## LNA
 
