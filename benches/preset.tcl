@@ -7,6 +7,7 @@ namespace eval preset {
     variable dwell 40e-9
     variable measure 20e-9
     variable filterNode xk.xfilter.c1
+    variable codeStep 0.017
 }
 
 # Free-running frequency at the two thresholds and mid-window for one code
@@ -62,6 +63,7 @@ proc preset::vtune_of {sweep frequency} {
 
 # Code whose vtune for the frequency lies nearest mid-window
 proc preset::find {frequency} {
+    variable codeStep
     set vdd $top::vdd
     set middle [expr {0.5 * $vdd}]
     set code 7
@@ -72,8 +74,22 @@ proc preset::find {frequency} {
         }
         set centre [lindex [dict get $tried $code] 1 1]
 
-        # Step one code towards the frequency, more capacitance for a lower one
-        set next [expr {$centre > $frequency ? $code + 1 : $code - 1}]
+        # Stop once mid-window lies within half a code of the frequency
+        if {abs($centre - $frequency) <= 0.5 * $codeStep * $frequency} {
+            break
+        }
+
+        # Jump by the estimated number of codes at first, then step one code at a time
+        # (more capacitance for a lower frequency). A code steps about 1.7% of the frequency.
+        if {$attempt == 0} {
+            set jump [expr {round(($centre - $frequency) / ($codeStep * $frequency))}]
+            set next [expr {max(0, min(15, $code + $jump))}]
+            if {$next == $code} {
+                set next [expr {$centre > $frequency ? $code + 1 : $code - 1}]
+            }
+        } else {
+            set next [expr {$centre > $frequency ? $code + 1 : $code - 1}]
+        }
         if {$next < 0 || $next > 15} {
             break
         }

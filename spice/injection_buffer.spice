@@ -12,11 +12,14 @@ XMinvn3 g3_b g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMinvp3 g3_b g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * trimmed mirror input
-* The gain follows (19 + code)/(28 - code), so its steps are nearly equal in dB.
-* Each code step takes 1 um diode units out of the mirror and puts 4 um output
-* units in. Every unit has its own source switch so that both sides see the same drop.
-XMdiode ib ib diodes vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=13 mult=13 ad=0.1562 as=0.1562 pd=1.389 ps=1.389
-XMdiodeswitch diodes vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 mult=13 ad=0.1562 as=0.1562 pd=1.389 ps=1.389
+* The gain follows (18.25 + code)/(25 - code) in current. The units' gm rises
+* faster than the square root of their current at low density, so this law puts
+* the largest steps at both ends and gives 9 dB of range with steps of 0.58 to
+* 0.66 dB. Each code step takes 1 um diode units out of the mirror and puts
+* 4 um output units in. Every unit has its own source switch so that both sides
+* see the same drop.
+XMdiode ib ib diodes vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10 ad=0.1562 as=0.1562 pd=1.389 ps=1.389
+XMdiodeswitch diodes vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=10 mult=10 ad=0.1562 as=0.1562 pd=1.389 ps=1.389
 XMdiode0 ib ib diode0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdiodeswitch0 diode0 g0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdiode1 ib ib diode1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.145 as=0.29 pd=1.29 ps=2.58
@@ -39,11 +42,11 @@ XRleadn gaten gbias vss sky130_fd_pr__res_high_po_5p73 l=2.4
 * The small MIM against the slices' gate capacitance and the lead resistors passes
 * about 0.17 of the tank swing, which sets the copy gain and keeps the gates linear.
 * Units are 0.5 um long so that their gm follows their current closely.
-XCinp tankp gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCinn tankn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCinp tankp gatep sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+XCinn tankn gaten sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 
 * output units, p side
-XMoutp midp gatep outpsource vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=76 mult=76 ad=0.145 as=0.1488 pd=1.29 ps=1.324
+XMoutp midp gatep outpsource vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=73 mult=73 ad=0.145 as=0.1488 pd=1.29 ps=1.324
 XMoutswitchp outpsource vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=19 mult=19 ad=0.3053 as=0.3053 pd=2.411 ps=2.411
 XMoutp0 midp gatep outp0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.145 as=0.2175 pd=1.29 ps=1.935
 XMoutswitchp0 outp0 g0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,7 +58,7 @@ XMoutp3 midp gatep outp3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0
 XMoutswitchp3 outp3 g3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.29 as=0.3625 pd=2.29 ps=2.862
 
 * output units, n side
-XMoutn midn gaten outnsource vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=76 mult=76 ad=0.145 as=0.1488 pd=1.29 ps=1.324
+XMoutn midn gaten outnsource vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=73 mult=73 ad=0.145 as=0.1488 pd=1.29 ps=1.324
 XMoutswitchn outnsource vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=19 mult=19 ad=0.3053 as=0.3053 pd=2.411 ps=2.411
 XMoutn0 midn gaten outn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.145 as=0.2175 pd=1.29 ps=1.935
 XMoutswitchn0 outn0 g0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
