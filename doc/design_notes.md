@@ -28,6 +28,17 @@ These notes keep each design failure met while building kaplock, with its cause 
 
 **Trim range.** 0.15 um units in injection_buffer gave gm in proportion to current^0.35 and a 6.1 dB range. 0.5 um units raised the exponent to 0.64. Even with gm exactly in proportion to current, the ratio mirror gives at best 9.05 dB with a largest step of 0.62 dB. The plan's budget of 9 dB in 15 steps of at most 0.6 dB is at the arithmetic limit (15 x 0.6 = 9.0), so one of the two always misses slightly.
 
+**Trim steps, three more attempts.** The units' exponent is not constant. It falls from about 0.84 at the lowest code, where each unit carries about 1.9 uA, to about 0.62 at the highest (trim bench, tt), so a mirror law that is symmetric in current puts the largest steps at the low end. Three laws were run through the trim bench at every corner:
+
+| law (current) | range | largest step | result |
+|---|---|---|---|
+| (19 + code)/(28 - code), first circuit | 8.32 to 8.5 dB | 0.61 to 0.64 dB | both rows missed |
+| 5(12 + code)/(27 - code) | 10.1 to 10.4 dB | 0.84 to 0.90 dB | steep first steps |
+| (22 + code)/(26 - code) | 8.14 to 8.36 dB | 0.58 to 0.61 dB | step met at three corners, range missed |
+| (18.25 + code)/(25 - code) | 9.05 to 9.30 dB | 0.650 to 0.675 dB | range met, kept |
+
+The last law was chosen from a fit of the exponent against the units' current, and it meets the range at every corner. Its steps run from 0.58 dB in the middle to 0.66 dB at both ends. trim_step stays out of reach with this best figure, because 9 dB in 15 steps of at most 0.6 dB needs every step to be exactly 0.6 dB. The input MIMs grew from 10 um to 10.6 um so that the copy matches the main path near code 8 at tt.
+
 **Ramp against start-up.** An oscillator's amplitude follows its tail current, so 90% amplitude within 200 ns of osc_en (the oscillator_startup row) needs the tail at about 90% by then. The plan's 1 us ramp would give 800 ns or more. The ramp was sized to the locked row instead, with a time constant of about 25 to 30 ns, and the handover relies on the loop following that faster ramp.
 
 **Copy path phase.** In the first integrated run (cancel bench flow, tt, runs `locked_8` with vtune held) the copy lagged the main path by 30 degrees at zero detuning, mostly from the pole at the buffer's cascode source. The loop then had to detune the tank by about 15 MHz, where the varactor is nearly flat, and vtune crept towards the supply. A 205 ohm shunt at the buffer's gates (against about 0.84 pF) now leads the copy by 37 degrees at 1.6 GHz (trim bench, tt), at a cost of 0.6 dB of copy gain, which a larger input MIM restores.
@@ -54,7 +65,11 @@ These notes keep each design failure met while building kaplock, with its cause 
 
 **Copy phase after the fix.** At tt the copy lies within 1.5 degrees of the main path at every trim code run (codes 4, 9, 10 and 11, from -3.3 dB to +0.5 dB of copy level), so the detector's remaining static error in lock is about 5 degrees (cancel bench, tt, runs `locked_4` to `locked_11`).
 
-**Varactor not centred in the window at 1.98 V.** The varactor's gate sits at the tank's DC level, vdd, so its C-V step lies near vtune = vdd - 0.6 V. At 1.8 V that is near the top of the search window (0.54 to 1.26 V), and at 1.98 V above it. At ff_cold the free-running curve of code 7 rises only 9 MHz from 0.59 V to 0.99 V, and the locked loop slews vtune into that flat part without settling (cancel bench, ff_cold, run `locked_4`). The fix is to AC-couple the varactor gates to the tank through MIMs and bias them ratiometrically, about 0.5 vdd + 0.6 V, so that the step sits mid-window at every supply. It is not built yet, and signoff/pending lists the rows that it blocks.
+**Varactor not centred in the window at 1.98 V.** The varactor's gate sat at the tank's DC level, vdd, so its C-V step lay near vtune = vdd - 0.6 V. At 1.8 V that is near the top of the search window (0.54 to 1.26 V), and at 1.98 V above it. At ff_cold the free-running curve of code 7 rose only 9 MHz from 0.59 V to 0.99 V, and the locked loop slewed vtune into that flat part without settling (cancel bench, ff_cold, run `locked_4` of the first circuit). The varactor gates are now AC-coupled to the tank through 42 um MIMs, about five times the varactor's largest capacitance, and fed through 21 kohm from vbias. vbias is half the supply from a divider plus the Vgs of a replica of 20 varactor units at about 4 uA. With a replica of one unit the steepest slope sat at 0.53 to 0.59 vdd (small-signal tank runs, every corner), and with 20 units at 0.51 to 0.53 vdd. The tune bench finds it within 0.03 vdd of mid-window at every corner on the acquisition tank of the whole macro. The coupling MIMs cost about a fifth of the varactor's swing, so the varactor grew from 32 to 40 units a side.
+
+**Bank re-centred.** With the coupled varactor the bank covered 1.443 to 1.894 GHz at ff_cold, above the 1.43 GHz that leaves room for the extraction (tune bench, first run after the change). The bank unit grew from 9.4 um to 9.8 um, and the schematic now covers 1.4185 to 1.8024 GHz at every corner, with at least 20.5 MHz of overlap (tune bench, every corner, schematic with the core's wiring estimated at 30 fF per tank side).
+
+**Shift from acquisition to lock.** In acquisition the tail is off and the tank is a tuned buffer, and in lock it oscillates. At the same vtune the oscillating tank runs 10.7 to 17.9 MHz below the small-signal tank (tune bench, `shift_mhz`, every corner), because the pair's gate capacitance grows when its tail conducts and the varactor averages its capacitance over the swing. The plan budgets 5 MHz. The lock range is 28 MHz or more on each side at every corner, so the acquisition error of 4 MHz plus this shift stays inside the lock range at every corner, but it is more than the half of the lock range that the plan asks for. The handover runs at the extreme corners are the test of it. The lock-range chirp now spans 70 MHz each side of 1.60 GHz, because the free-running tank sits about 15 MHz low and a 50 MHz span cut the lower edge of the lock range short.
 
 **Slow tail of the locked loop near the null.** When the copy nearly matches the interferer (trim runs at codes 9 to 11), vtune still moves 2 to 8 mV over the DFT window after 600 ns at ss_cold, ff_hot and two mismatch samples (cancel bench runs `locked_9` and `locked_11`), and the lock check refuses those runs. The detector's signal chain limits, so its gain falls with the residual near the null. A longer settle or a loop gain that holds near the null is the next step.
 
