@@ -68,24 +68,42 @@ proc locked_run {gain} {
 }
 set results [dict create]
 
-# Trim from one locked run and the buffer's gains
-set first [locked_run $firstTrim]
-set trim [figures::trim_from_gains $firstTrim [dict get $first copy] $gains]
-set chosen [dict get $trim code]
-puts [format "trim: code %d, predicted residual %.1f dB" $chosen [figures::db [dict get $trim residual]]]
-
-# Suppression at the chosen code, and at its neighbours at the nominal typical run
-set codes [list $chosen]
-if {$nominal} {
-    set codes [list [expr {$chosen - 1}] $chosen [expr {$chosen + 1}]]
-}
-foreach gain $codes {
-    if {$gain < 0 || $gain > 15} {
-        continue
+# Trim from one locked run and the buffer's gains, then again from the predicted code,
+# because the buffer's steps in place differ from the block's by up to a third
+set trimmed [list $firstTrim]
+set current $firstTrim
+for {set pass 0} {$pass < 2} {incr pass} {
+    set trim [figures::trim_from_gains $current [dict get [locked_run $current] copy] $gains]
+    set predicted [dict get $trim code]
+    puts [format "trim from code %d: code %d, predicted residual %.1f dB" $current $predicted [figures::db [dict get $trim residual]]]
+    if {$predicted in $trimmed} {
+        break
     }
-    set run [locked_run $gain]
-    set suppression($gain) [figures::suppression_db [tone::magnitude $main] [tone::magnitude [dict get $run residual]]]
+    locked_run $predicted
+    lappend trimmed $predicted
+    set current $predicted
+}
+
+# Keep the code with the most suppression, and run its neighbours at the nominal typical run
+proc suppression_of {gain} {
+    global main
+    return [figures::suppression_db [tone::magnitude $main] [tone::magnitude [dict get [locked_run $gain] residual]]]
+}
+set chosen [lindex $trimmed 0]
+foreach gain $trimmed {
+    set suppression($gain) [suppression_of $gain]
     puts [format "code %d: suppression %.2f dB" $gain $suppression($gain)]
+    if {$suppression($gain) > $suppression($chosen)} {
+        set chosen $gain
+    }
+}
+if {$nominal} {
+    foreach gain [list [expr {$chosen - 1}] [expr {$chosen + 1}]] {
+        if {$gain >= 0 && $gain <= 15 && ![info exists suppression($gain)]} {
+            set suppression($gain) [suppression_of $gain]
+            puts [format "code %d: suppression %.2f dB" $gain $suppression($gain)]
+        }
+    }
 }
 
 # Figures of the chosen code

@@ -20,8 +20,9 @@ Cpadn rf_inn 0 150f
 * main path as it loads node A
 Xinput rf_inp rf_inn ap an ib_input vdd 0 lna_input
 Xsum ap an outp outn ib_sum vdd 0 lna_sum
-XLsump vdd outp coil l=12n
-XLsumn vdd outn coil l=12n
+XLinput ap an coil l=52n
+XLsump vdd outp coil l=25n
+XLsumn vdd outn coil l=25n
 Rmixer outp outn 2k
 
 * oscillating tank stood in for by a differential source at vdd

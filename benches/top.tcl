@@ -29,6 +29,12 @@ proc top::setup {} {
     set folder $::env(SIGNOFF_DIR)
     set header $::env(SIGNOFF_HEADER)
     set netlist $::env(SIGNOFF_NETLIST)
+
+    # Run every ngspice of this bench in its folder, on one thread
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    cd $folder
     puts "corner $::env(SIGNOFF_CORNER), vdd $vdd V, folder $folder"
 }
 

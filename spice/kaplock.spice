@@ -9,8 +9,11 @@ Xbias ibias ib_lna_input ib_lna_sum ib_injection ib_core ib_buffer ib_detector i
 * main path
 Xlna_input rf_inp rf_inn ap an ib_lna_input vdd vss lna_input
 Xlna_sum ap an out_p out_n ib_lna_sum vdd vss lna_sum
-XLsum_p vdd out_p coil l=12n
-XLsum_n vdd out_n coil l=12n
+* coil across node A peaks lna_input near 1.25 GHz
+XLinput ap an coil l=52n
+* summing coils, damped in lna_sum for a broad peak near 1.85 GHz
+XLsum_p vdd out_p coil l=25n
+XLsum_n vdd out_n coil l=25n
 
 * locked oscillator and copy
 Xgate osc_en aux_en osc_on vdd vss enable_gate

@@ -8,6 +8,9 @@ source [file join $root meas log.tcl]
 set cases [file join $root tests cases]
 set work [file join $root build tests]
 file mkdir $work
+set channel [open [file join $work .spiceinit] w]
+puts $channel "set num_threads=1"
+close $channel
 set passed 0
 set failed 0
 set misses {}
@@ -51,7 +54,7 @@ proc simulate {name} {
     global cases work
     set raw [file join $work $name.raw]
     file delete $raw
-    if {[catch {exec ngspice -b -r $raw [file join $cases $name.sp] >& [file join $work $name.log]} message]} {
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b -r "$2" "$3"} sh $work $raw [file join $cases $name.sp] >& [file join $work $name.log]} message]} {
         error "ngspice failed on $name: $message"
     }
     return [raw::plot [raw::read_file $raw] tran]
