@@ -20,7 +20,13 @@ These notes keep each design failure met while building kaplock, with its cause 
 
 **Sign of the loop-break current ratio.** The first stability run read 317 degrees because the current-injection ratio had the wrong sign. With the ratio corrected the low-frequency loop phase is near 0 degrees.
 
-**First stage not peaked.** lna_input is flat (16.4 dB at 1.3 GHz, 15.4 dB at 1.9 GHz) instead of peaked near 1.3 GHz, to save a coil. The main path still gives 21 to 27 dB, so the plan's staggered peaks are not needed for the gain rows.
+**First stage not peaked.** In the first circuit lna_input was flat (16.4 dB at 1.3 GHz, 15.4 dB at 1.9 GHz), and the main path rose by 9 dB from 1.0 to 2.0 GHz (band bench, every corner, 8.7 to 9.0 dB of flatness).
+
+**First stage peaked through its feedback.** A coil alone across node A raised lna_input's gain at 1.3 GHz by only 0.2 dB (hand sweeps, tt), because node A sees about 150 ohm through the feedback and 0.7 pF, a Q below 1. The shunt feedback also passes only about half of any load peaking to the gain from the source to node A, and it loosens the input match away from the peak. 270 fF of MIM a side at node A, a 52 nH coil across it and Rf raised to 410 ohm give a peak at 1.17 to 1.30 GHz. The gain to node A at 1.6 GHz rose by 0.75 dB and S11 stays at -10.5 dB or better (band bench, every corner).
+
+**Damping the summing load moved the trim.** The first flattening attempt lowered lna_sum's shunt resistor and raised its gm, and reached 1.5 dB of flatness, but it moved the copy-to-main ratio at the summing node by 2.3 dB, about four trim codes (hand runs, tt). The copy lands on the same load, so the ratio depends only on the gain to node A times lna_sum's gm. The fix keeps that product (1.55 mA a side) and removes lna_sum's 160 fF tank MIMs, so that the mixer's 250 fF sets the lowest Q for a given impedance. 25 nH coils and a 530 ohm shunt give a broad peak near 1.83 GHz. The ratio moved by at most 0.2 dB at any corner, and the main path is flat within 2.2 to 2.4 dB from 1.0 to 2.0 GHz (band bench, every corner). lna_sum peaks at 1.82 to 1.83 GHz rather than 1.9 GHz, because a higher peak lowers the 1.0 GHz end.
+
+**A one-sided break misread a loop that the node-A coil couples.** Breaking only the p-side feedback, as the first stability bench did, read a unity crossing at 12 MHz with 144 degrees (hand run, tt). At low frequency the coil ties the broken side to the other side's node A, which mixes the differential and common-mode loops. The bench now breaks both sides alike inside the whole macro, at aux_en low and high, and drives them differentially and in common mode. The differential loop's gain peaks at -0.75 to -2.1 dB and never reaches unity except at ff_cold, where it crosses at 2.1 MHz with 158.6 degrees, so the bench prints 180 degrees for it, with its peak gain beside it in the log. The common-mode loop keeps 137 to 149 degrees (stability bench, every corner).
 
 ## Oscillator and copy path
 
