@@ -3,7 +3,7 @@
 CORNER ?= tt
 SIGNOFF = signoff
 
-.PHONY: cancel test measure-tests bench time-cancel handover-corners plots clean
+.PHONY: cancel test measure-tests bench time-cancel handover-corners crossed plots layout layout-plot clean
 
 # Cancellation at one corner, typical by default
 cancel:
@@ -37,9 +37,25 @@ handover-corners:
 	done; wait
 	grep -H -E 'suppression_db|tank_others_db|locked|Error|error' build/handover/*.log
 
+# Each block's shortest bench at the crossed corners, recorded in doc/design_notes.md
+crossed:
+	benches/crossed.sh | tee build/crossed.log
+
 # Datasheet plots from the last signoff run (needs gnuplot)
 plots:
 	tclsh doc/plots/plots.tcl
+
+# Drawn core from its Magic script, and its picture
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilo_core.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1
+	grep 'ilo_core: wrote' build/layout/magic.log
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/layout.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,581 @@
+# ilo_core layout
+
+# device sizes, as in the schematic
+set pairW 5;     set pairL 0.15;  set pairM 48
+set tailW 2;     set tailL 0.5;   set tailM 40
+set invNW 0.65;  set invPW 1.3;   set invL 0.15
+set releaseW 1;  set releaseL 0.15
+set rampL 30;    set rampC 15
+set outL 30;     set outC 15
+set halfL 19.2;  set replicaRL 99
+set replicaW 5;  set replicaL 0.5; set replicaM 20
+set biasC 10
+set coupleC 42;  set gateRL 20
+set varW 5;      set varL 0.5;    set varM 40
+set fixedC 16.2
+set fixedW 5;    set fixedL 1;    set fixedM 32
+set unitC 9.8
+set switchW 5;   set switchL 0.15; set switchM 12
+set holdW 0.42;  set holdL 0.15
+set bits 15
+
+# floorplan
+set out build/layout
+set maxMim 30
+set maxBody 36
+
+# Return a length on the 5 nm grid in um
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+# Paint one rectangle given by two corners
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Stack contacts at a point between two levels (0 li, 1 m1 ... 4 m4)
+# Narrow columns take upright contacts, whose metal grows north and south only.
+proc stack {x y from to {width 0} {height 0} {upright 0}} {
+    if {$from > $to} {
+        lassign [list $to $from] from to
+    }
+    set sizes {0.17 0.26 0.28 0.32}
+    set draws {sky130::mcon_draw sky130::via1_draw sky130::via2_draw sky130::via3_draw}
+    for {set level $from} {$level < $to} {incr level} {
+        set size [lindex $sizes $level]
+        set halfX [expr {max($size, $width) / 2.0}]
+        set halfY [expr {max($size, $height) / 2.0}]
+        box values [um [expr {$x - $halfX}]] [um [expr {$y - $halfY}]] [um [expr {$x + $halfX}]] [um [expr {$y + $halfY}]]
+        if {$upright && $level == 1} {
+            paint via1
+            rect m1 [expr {$x - $halfX}] [expr {$y - $halfY - 0.05}] [expr {$x + $halfX}] [expr {$y + $halfY + 0.05}]
+            rect m2 [expr {$x - $halfX}] [expr {$y - $halfY - 0.05}] [expr {$x + $halfX}] [expr {$y + $halfY + 0.05}]
+        } elseif {$upright && $level == 0} {
+            sky130::mcon_draw vert
+        } else {
+            [lindex $draws $level]
+        }
+    }
+    if {$from < 3 && $to > 3} {
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
+# Join two levels at two heights through an m3 riser
+proc riser {x y1 from y2 to} {
+    stack $x $y1 $from 3
+    rect m3 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+    stack $x $y2 3 $to
+}
+
+# Place a poly resistor in segments of at most maxBody, top head at a point
+# The segments stand 2 um apart and join head to head; returns the free bottom head.
+proc resistor {x yTop length} {
+    global maxBody
+    set count [expr {int(ceil(double($length) / $maxBody))}]
+    set body [expr {double($length) / $count}]
+    set yBottom [expr {$yTop - $body - 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set xi [expr {$x - 2.0 * $i}]
+        place sky130_fd_pr__res_high_po_0p35 $xi [expr {$yTop - $body / 2.0 - 1.0}] 0 w 0.35 l $body guard 0
+        if {$i > 0} {
+            set y [expr {$i % 2 ? $yBottom : $yTop}]
+            rect m1 [expr {$xi - 0.125}] [expr {$y - 0.6}] [expr {$xi + 2.125}] [expr {$y + 0.6}]
+        }
+    }
+    return [list [expr {$x - 2.0 * ($count - 1)}] [expr {$count % 2 ? $yBottom : $yTop}]]
+}
+
+# Label a pin on a metal at a point
+proc pin {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name FreeSans 0.5 0 0 0 c $layer
+}
+
+# Place a generated device with its origin at a point
+proc place {device x y {orient 0} args} {
+    set cell [magic::gencell_makecell sky130::$device {*}$args]
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    return $cell
+}
+
+# Return the diffusion pitch of a MOS, which the kit widens below 0.185 um
+proc fingerPitch {l nf} {
+    return [expr {2.0 * ceil(max($l, $nf > 1 ? 0.185 : $l) / 2.0 / 0.005 - 1e-6) * 0.005 + 0.29}]
+}
+
+# Return the half width of a MOS's diffusion
+proc halfWidth {l nf} {
+    return [expr {$nf * [fingerPitch $l $nf] / 2.0 + 0.145}]
+}
+
+# Place a MOS of nf fingers centred at a point and strap its gates
+# The sides name the gate straps wanted (top, bottom). Below 0.26 um the kit
+# alternates the gate contacts, so both straps are drawn and joined by a bar on
+# the left (bar -1) or right (bar 1). Returns the x of every diffusion column.
+proc mos {device x y w l nf sides {bar -1}} {
+    place $device $x $y 0 w $w l $l nf $nf guard 0
+    set pitch [fingerPitch $l $nf]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    set left [lindex $columns 0]
+    set right [lindex $columns end]
+    if {$l < 0.26} {
+        set sides {top bottom}
+    }
+    if {$l < 0.26 && $nf > 1} {
+        if {$bar < 0} {
+            rect m1 [expr {$left - 0.64}] [expr {$y - $w / 2.0 - 0.5}] [expr {$left - 0.34}] [expr {$y + $w / 2.0 + 0.5}]
+            set left [expr {$left - 0.64}]
+        } else {
+            rect m1 [expr {$right + 0.34}] [expr {$y - $w / 2.0 - 0.5}] [expr {$right + 0.64}] [expr {$y + $w / 2.0 + 0.5}]
+            set right [expr {$right + 0.64}]
+        }
+    }
+    foreach side $sides {
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        rect m1 $left [expr {$y + $sign * ($w / 2.0 + 0.16)}] $right [expr {$y + $sign * ($w / 2.0 + 0.5)}]
+    }
+    return $columns
+}
+
+# Join every other column to an m2 strap at height y
+proc strap {columns first y {height 0.4} {step 2} {from {}} {to {}}} {
+    set x1 [expr {$from eq {} ? [lindex $columns $first] : $from}]
+    set x2 [expr {$to eq {} ? [lindex $columns end] : $to}]
+    rect m2 $x1 [expr {$y - $height / 2.0}] $x2 [expr {$y + $height / 2.0}]
+    for {set k $first} {$k < [llength $columns]} {incr k $step} {
+        stack [lindex $columns $k] $y 1 2
+    }
+}
+
+load ilo_core
+
+# bank rows
+puts "ilo_core: bank rows"
+set pitch [expr {ceil(2 * $unitC + 6.2) / 2.0}]
+set inner [expr {ceil($fixedC / 2.0 + $unitC / 2.0 + 2.5)}]
+set rowHalf [expr {$inner + ($bits + 1) * $pitch + $pitch / 2.0}]
+set busTop [expr {1.6 + ($bits - 1) * 0.8}]
+set yHold [expr {$busTop + 3.0}]
+set yTap [expr {$yHold + 2.6}]
+set ySwitch [expr {$yTap + 3.6}]
+set yTank [expr {$ySwitch + 4.5}]
+set yUnit [expr {$yTank + 1.15 + $unitC / 2.0 + 0.2}]
+set yFixed [expr {$yTank + 1.15 + $fixedC / 2.0 + 0.2}]
+
+# Draw the rails that the bank units share
+rect m2 -$rowHalf [expr {$ySwitch - 1.5}] $rowHalf [expr {$ySwitch - 0.9}]
+rect m2 -$rowHalf [expr {$yHold - 1.7}] $rowHalf [expr {$yHold - 1.1}]
+rect nwell -$rowHalf [expr {$yHold - 2.3}] $rowHalf [expr {$yHold + 1.3}]
+set tapHalf [expr {$rowHalf - 1}]
+rect nsc -$tapHalf [expr {$yHold - 1.485}] $tapHalf [expr {$yHold - 1.315}]
+rect li [expr {-$tapHalf - 0.1}] [expr {$yHold - 1.485}] [expr {$tapHalf + 0.1}] [expr {$yHold - 1.315}]
+rect nsd [expr {-$tapHalf - 0.12}] [expr {$yHold - 1.545}] [expr {$tapHalf + 0.12}] [expr {$yHold - 1.255}]
+box values [um -$tapHalf] [um [expr {$yTap - 0.085}]] [um $tapHalf] [um [expr {$yTap + 0.085}]]
+sky130::subconn_draw
+
+# The tank runs on m5 over the top plates, which shield it from the substrate,
+# and on a short m4 bus at the centre that takes the core and the fixed MIM.
+set busHalf [expr {$inner + $pitch + 3}]
+rect m4 -$busHalf [expr {$yTank - 0.75}] -1.5 [expr {$yTank + 0.75}]
+rect m4 1.5 [expr {$yTank - 0.75}] $busHalf [expr {$yTank + 0.75}]
+foreach side {-1 1} {
+    rect m5 [expr {$side * ($inner + $pitch - 1.5)}] [expr {$yUnit - 1.5}] [expr {$side * ($inner + $bits * $pitch + 1.5)}] [expr {$yUnit + 1.5}]
+}
+
+# Draw one bank unit per side and bit, with a dummy at each end
+foreach side {-1 1} {
+    for {set i 0} {$i <= $bits + 1} {incr i} {
+        set u [expr {$side * ($inner + $i * $pitch)}]
+        set flip [expr {$side < 0 ? 0 : "h"}]
+        place sky130_fd_pr__cap_mim_m3_1 $u $yUnit $flip w $unitC l $unitC
+        set plateBottom [expr {$yUnit - $unitC / 2.0 - 0.2}]
+        if {$i == 0 || $i == $bits + 1} {
+            # Short the dummy's plates and tie them to vss
+            rect m4 [expr {$u - $side * ($unitC / 2.0 - 1.2)}] [expr {$yUnit - 1}] [expr {$u - $side * ($unitC / 2.0 + 0.6)}] [expr {$yUnit + 1}]
+            rect m3 [expr {$u - 0.5}] $plateBottom [expr {$u + 0.5}] [expr {$ySwitch - 1.2}]
+            stack $u [expr {$ySwitch - 1.2}] 2 3
+            continue
+        }
+        set bit [expr {$i - 1}]
+
+        # Tie the top plate to the tank
+        box values [um [expr {$u + $side * 0.73 - 0.8}]] [um [expr {$yUnit - 0.8}]] [um [expr {$u + $side * 0.73 + 0.8}]] [um [expr {$yUnit + 0.8}]]
+        sky130::via4_draw
+        if {$i == 1} {
+            rect m4 [expr {$u + $side * 1}] $yTank [expr {$u - $side * 3}] [expr {$yUnit - $unitC / 2.0 + 0.5}]
+        }
+
+        # Place the switch and the hold device
+        # The bank node takes the inner columns, which have the least junction area.
+        set columns [mos sky130_fd_pr__nfet_01v8 $u $ySwitch $switchW $switchL $switchM {} $side]
+        strap $columns 1 [expr {$ySwitch + 1.2}]
+        for {set k 0} {$k < [llength $columns]} {incr k 2} {
+            stack [lindex $columns $k] [expr {$ySwitch - 1.2}] 1 2
+        }
+        mos sky130_fd_pr__pfet_01v8 [expr {$u - $side * 0.22}] $yHold $holdW $holdL 1 top
+        set supply [expr {$u - $side * 0.44}]
+
+        # Run the bank node from the bottom plate to both drains
+        rect m3 [expr {$u - 0.4}] $plateBottom [expr {$u + 0.4}] [expr {$yHold - 0.2}]
+        stack $u [expr {$ySwitch + 1.2}] 2 3
+        stack $u $yHold 1 3 0 0 1
+
+        # Tie the hold source to the well tap and vdd
+        stack $supply $yHold 1 2 0 0 1
+        rect m2 [expr {$supply - 0.13}] [expr {$yHold - 1.4}] [expr {$supply + 0.13}] $yHold
+        stack $supply [expr {$yHold - 1.4}] 0 2
+
+        # Tie the substrate tap to the vss rail
+        set tapX [expr {$u - $side * 3.45}]
+        rect m1 [expr {$tapX - 0.15}] $yTap [expr {$tapX + 0.15}] [expr {$ySwitch - 1.2}]
+        stack $tapX $yTap 0 1
+        stack $tapX [expr {$ySwitch - 1.2}] 1 2
+
+        # Run the gate line down to its bit line
+        set barX [expr {$u + $side * ([lindex $columns end] - $u + 0.49)}]
+        set yBit [expr {$busTop - $bit * 0.8}]
+        rect m1 [expr {$barX - 0.15}] $yBit [expr {$barX + 0.15}] [expr {$ySwitch - $switchW / 2.0 - 0.5}]
+        rect m1 $barX [expr {$yHold + $holdW / 2.0 + 0.16}] $u [expr {$yHold + $holdW / 2.0 + 0.5}]
+        stack $barX $yBit 1 2
+        if {$side > 0} {
+            rect m2 -$barX [expr {$yBit - 0.2}] $barX [expr {$yBit + 0.2}]
+            pin b$bit m2 0 $yBit
+        }
+    }
+}
+
+# Place the fixed MIM between the rows, top plate on tankp
+place sky130_fd_pr__cap_mim_m3_1 0 $yFixed 0 w $fixedC l $fixedC
+rect m4 -6 $yTank -2.5 [expr {$yFixed - $fixedC / 2.0 + 0.5}]
+rect m4 [expr {$fixedC / 2.0 + 0.45}] $yTank [expr {$fixedC / 2.0 + 0.9}] $yFixed
+
+# core rows
+puts "ilo_core: core rows"
+set yPair -9.0
+set yTail [expr {$yPair - 8}]
+set yVar [expr {$yTail - 8}]
+set yGatep [expr {$yTail - 3.5}]
+set yGaten [expr {$yVar - 4}]
+set pairPitch [expr {2 * [halfWidth $pairL [expr {($pairM + 1) / 2}]] + 2.0}]
+set varPitch [expr {2 * [halfWidth $varL [expr {($varM + 1) / 2}]] + 1.5}]
+
+# Draw the tank lines above and below the pair
+set tankReach [expr {2 * $pairPitch + 1.5}]
+rect m4 [expr {-$tankReach - 1.7}] $yTank [expr {-$tankReach}] [expr {$yPair + 4.4}]
+rect m4 $tankReach $yTank [expr {$tankReach + 1.7}] [expr {$yPair - 4.4}]
+set fixedHalf [halfWidth $fixedL $fixedM]
+set fixedCentre [expr {$tankReach + 3.5 + $fixedHalf}]
+set fixedOuter [expr {$fixedCentre + $fixedHalf + 1.0}]
+rect m4 [expr {-$fixedOuter}] [expr {$yPair + 3.6}] [expr {$tankReach - 2.0}] [expr {$yPair + 4.4}]
+rect m4 [expr {$tankReach - 0.5}] [expr {$yPair + 3.6}] $fixedOuter [expr {$yPair + 4.4}]
+rect m4 [expr {-$tankReach}] [expr {$yPair - 4.4}] $tankReach [expr {$yPair - 3.6}]
+
+# Place the cross-coupled pair, ABBA, drains on the inner columns
+set yTop [expr {$yPair + $pairW / 2.0 + 0.33}]
+set yBottom [expr {$yPair - $pairW / 2.0 - 0.33}]
+rect m2 [expr {-2 * $pairPitch}] [expr {$yPair - 1.4}] [expr {2 * $pairPitch}] [expr {$yPair - 1.0}]
+foreach block {0 1 2 3} half {a b b a} {
+    set centre [expr {($block - 1.5) * $pairPitch}]
+    set fingers [expr {$block < 2 ? $pairM / 2 : $pairM - $pairM / 2}]
+    set columns [mos sky130_fd_pr__nfet_01v8 $centre $yPair $pairW $pairL $fingers {} [expr {$block < 2 ? -1 : 1}]]
+    strap $columns 1 [expr {$yPair + 1.2}]
+    for {set k 0} {$k < [llength $columns]} {incr k 2} {
+        stack [lindex $columns $k] [expr {$yPair - 1.2}] 1 2
+    }
+    if {$half eq "a"} {
+        riser [expr {$centre - 2}] [expr {$yPair + 1.2}] 2 [expr {$yPair + 4}] 4
+        riser [expr {$centre + 2}] $yBottom 1 [expr {$yPair - 4}] 4
+    } else {
+        riser [expr {$centre + 2}] $yTop 1 [expr {$yPair + 4}] 4
+        riser [expr {$centre - 2}] [expr {$yPair + 1.2}] 2 [expr {$yPair - 4}] 4
+    }
+}
+
+# Place the fixed NMOS on each side, gates on the tank line above
+foreach side {-1 1} {
+    set centre [expr {$side * $fixedCentre}]
+    set columns [mos sky130_fd_pr__nfet_01v8 $centre $yPair $fixedW $fixedL $fixedM top]
+    strap $columns 0 $yPair 0.8 1 [expr {min([lindex $columns 0], $side * $fixedOuter)}] [expr {max([lindex $columns end], $side * $fixedOuter)}]
+    for {set k -2} {$k <= 2} {incr k} {
+        riser [expr {$centre + $k * $fixedHalf / 2.5}] $yTop 1 [expr {$yPair + 4}] 4
+    }
+    rect m3 [expr {$side * $fixedOuter - 0.2}] [expr {$yTail - 0.45}] [expr {$side * $fixedOuter + 0.2}] $yPair
+    stack [expr {$side * $fixedOuter}] $yPair 2 3
+    stack [expr {$side * $fixedOuter}] [expr {$yTail - 0.45}] 2 3
+}
+
+# Place the tail mirror and its diode
+set tailHalf [halfWidth $tailL $tailM]
+set columns [mos sky130_fd_pr__nfet_01v8 0 $yTail $tailW $tailL $tailM bottom]
+strap $columns 0 [expr {$yTail + 0.45}]
+rect m2 -$rowHalf [expr {$yTail - 0.65}] $rowHalf [expr {$yTail - 0.25}]
+for {set k 1} {$k < [llength $columns]} {incr k 2} {
+    stack [lindex $columns $k] [expr {$yTail - 0.45}] 1 2
+}
+set yTailgate [expr {$yTail - $tailW / 2.0 - 0.33}]
+for {set k 2} {$k < [llength $columns]} {incr k 8} {
+    stack [lindex $columns $k] $yTailgate 1 2
+}
+foreach x [list -12 -1 1 12] {
+    riser $x [expr {$yPair - 1.2}] 2 [expr {$yTail + 0.45}] 2
+}
+set biasX [expr {-$tailHalf - 1.6}]
+set columns [mos sky130_fd_pr__nfet_01v8 $biasX $yTail $tailW $tailL 1 top]
+stack [lindex $columns 1] [expr {$yTail - 0.45}] 1 2
+stack [lindex $columns 0] [expr {$yTail + 0.45}] 1 2
+stack [lindex $columns 0] [expr {$yTail + $tailW / 2.0 + 0.33}] 1 2
+rect m2 [expr {[lindex $columns 0] - 0.13}] [expr {$yTail + 0.45}] [expr {[lindex $columns 0] + 0.13}] [expr {$yTail + $tailW / 2.0 + 0.33}]
+set ibX [lindex $columns 0]
+
+# Tap the substrate under the vss rail
+foreach side {-1 1} {
+    set from [expr {$side * ($tailHalf + 3.5)}]
+    set to [expr {$side * ($fixedOuter - 1)}]
+    box values [um [expr {min($from, $to)}]] [um [expr {$yTail - 0.535}]] [um [expr {max($from, $to)}]] [um [expr {$yTail - 0.365}]]
+    sky130::subconn_draw
+    for {set x $from} {abs($x) < abs($to)} {set x [expr {$x + $side * 4}]} {
+        stack $x [expr {$yTail - 0.45}] 0 2
+    }
+}
+
+# Tap the substrate between the pair and the tail
+set yCentreTap [expr {$yPair - $pairW / 2.0 - 2.3}]
+box values [um -14] [um [expr {$yCentreTap - 0.085}]] [um 14] [um [expr {$yCentreTap + 0.085}]]
+sky130::subconn_draw
+foreach x {-6.5 6.5} {
+    stack $x $yCentreTap 0 3
+    riser $x $yCentreTap 3 [expr {$yTail - 0.45}] 2
+}
+
+# Place the varactors, ABBA, both ends on vtune
+set varHalf [expr {2 * $varPitch}]
+rect m2 -$varHalf [expr {$yVar - 0.4}] $varHalf [expr {$yVar + 0.4}]
+pin vtune m2 0 $yVar
+foreach block {0 1 2 3} half {p n n p} {
+    set centre [expr {($block - 1.5) * $varPitch}]
+    set side [expr {$half eq "p" ? "top" : "bottom"}]
+    set fingers [expr {$block < 2 ? $varM / 2 : $varM - $varM / 2}]
+    set columns [mos sky130_fd_pr__nfet_01v8 $centre $yVar $varW $varL $fingers $side]
+    strap $columns 0 $yVar 0.8 1
+    foreach x [list [expr {$centre - 3}] [expr {$centre + 3}]] {
+        if {$half eq "p"} {
+            riser $x [expr {$yVar + $varW / 2.0 + 0.33}] 1 $yGatep 3
+        } else {
+            riser $x [expr {$yVar - $varW / 2.0 - 0.33}] 1 $yGaten 3
+        }
+    }
+}
+
+# Place the coupling MIMs in units no larger than the kit generator allows
+set split [expr {int(ceil(double($coupleC) / $maxMim))}]
+set unit [expr {double($coupleC) / $split}]
+set gridX [expr {$unit + 2.5}]
+set gridY [expr {$unit + 1.2}]
+set gridWidth [expr {($split - 1) * $gridX + $unit + 1.86}]
+set gridHeight [expr {($split - 1) * $gridY + $unit + 0.4}]
+set gridInner [expr {$fixedOuter + 3}]
+set gridTop -3.0
+foreach side {-1 1} yGate [list $yGatep $yGaten] {
+    set flip [expr {$side < 0 ? 0 : "h"}]
+    set left [expr {$side < 0 ? -$gridInner - $gridWidth : $gridInner}]
+    rect m3 $left [expr {$gridTop - $gridHeight}] [expr {$left + $gridWidth}] $gridTop
+    for {set i 0} {$i < $split} {incr i} {
+        set x [expr {$left + $unit / 2.0 + 0.93 + $i * $gridX}]
+        for {set j 0} {$j < $split} {incr j} {
+            place sky130_fd_pr__cap_mim_m3_1 $x [expr {$gridTop - $unit / 2.0 - 0.2 - $j * $gridY}] $flip w $unit l $unit
+        }
+
+        # Rise to the top plate of the bank unit above
+        set stub [expr {$side * ($inner + round((abs($x) - $inner) / $pitch) * $pitch) - $side}]
+        rect m4 [expr {$stub - 2}] [expr {$gridTop - $gridHeight + 0.5}] [expr {$stub + 2}] [expr {$yUnit - $unitC / 2.0 + 0.5}]
+    }
+    rect m3 [expr {-$side * $varHalf}] [expr {$yGate - 0.4}] [expr {$side * $gridInner}] [expr {$yGate + 0.4}]
+}
+
+# Place the gate resistors from vbias
+set gateX [expr {$varHalf + 5}]
+set yVbias [expr {$yGatep - $gateRL - 2.0}]
+foreach side {-1 1} {
+    set x [expr {$side * $gateX}]
+    place sky130_fd_pr__res_high_po_0p35 $x [expr {$yGatep - $gateRL / 2.0 - 1.0}] 0 w 0.35 l $gateRL guard 0
+    stack $x $yGatep 1 3 0 0 1
+    stack $x $yVbias 1 2 0 0 1
+}
+rect m3 [expr {$gateX - 0.4}] $yGaten [expr {$gateX + 0.4}] $yGatep
+set halfX [expr {$rowHalf - 6.25}]
+set replicaX [expr {$halfX - 5}]
+set replicaEnd [expr {$replicaX - 2.0 * (int(ceil(double($replicaRL) / $maxBody)) - 1)}]
+rect m2 -$gateX [expr {$yVbias - 0.3}] $replicaEnd [expr {$yVbias + 0.3}]
+
+# Run vss and vdd down both ends from the bank rails
+set vssX [expr {$rowHalf - 1.25}]
+set vddX [expr {$rowHalf - 3.25}]
+set yBottomRail [expr {$yVbias - 8.0}]
+foreach side {-1 1} {
+    rect m3 [expr {$side * $vssX - 0.5}] $yBottomRail [expr {$side * $vssX + 0.5}] [expr {$ySwitch - 1.2}]
+    rect m3 [expr {$side * $vddX - 0.4}] -3.2 [expr {$side * $vddX + 0.4}] [expr {$yHold - 1.4}]
+    stack [expr {$side * $vssX}] [expr {$ySwitch - 1.2}] 2 3 0.8
+    stack [expr {$side * $vssX}] [expr {$yTail - 0.45}] 2 3 0.8
+    stack [expr {$side * $vddX}] [expr {$yHold - 1.4}] 2 3 0.6
+}
+pin vss m2 [expr {3 - $vssX}] [expr {$ySwitch - 1.2}]
+pin vdd m2 [expr {3 - $vddX}] [expr {$yHold - 1.4}]
+pin tankp m4 -20 $yTank
+pin tankn m4 20 $yTank
+
+# ramp and bias sides
+puts "ilo_core: ramp and bias sides"
+
+# Route ib and tailgate out to the ramp side
+set gridOuter [expr {$gridInner + $gridWidth}]
+set rampX [expr {-$gridOuter - 5}]
+rect m2 $rampX [expr {$yTail + 0.25}] $ibX [expr {$yTail + 0.65}]
+pin ib m2 [expr {$rampX + 1}] [expr {$yTail + 0.45}]
+set yTailgateLine [expr {$yTail - 1.33}]
+
+# Place the ramp resistor and the ramp MIM
+lassign [resistor $rampX -3.0 $rampL] endX endY
+riser $rampX -3.0 1 [expr {$yTail + 0.45}] 2
+riser $endX $endY 1 $yTailgateLine 2
+set capX [expr {$rampX - $rampC / 2.0 - 5}]
+set yCap [expr {$yTail - $rampC / 2.0 - 8}]
+place sky130_fd_pr__cap_mim_m3_1 $capX $yCap 0 w $rampC l $rampC
+riser [expr {$capX + 2}] $yTailgateLine 2 [expr {$yTailgateLine - 0.5}] 4
+rect m4 [expr {$capX + 1.6}] [expr {$yCap + $rampC / 2.0 - 0.5}] [expr {$capX + 2.4}] $yTailgateLine
+riser [expr {$capX - 4}] [expr {$yCap + $rampC / 2.0}] 3 [expr {$yTail - 0.45}] 2
+
+# Place the ramp output resistor and MIM
+set outX [expr {$capX - $rampC / 2.0 - $outC - 8}]
+set outCapX [expr {$outX + $outC / 2.0 + 4}]
+place sky130_fd_pr__cap_mim_m3_1 $outCapX $yCap 0 w $outC l $outC
+riser [expr {$outCapX - 4}] [expr {$yCap + $outC / 2.0}] 3 [expr {$yTail - 0.45}] 2
+lassign [resistor $outX -3.0 $outL] endX endY
+stack $endX $endY 1 4
+rect m4 $endX [expr {$endY - 0.4}] [expr {$outCapX - 2}] [expr {$endY + 0.4}]
+pin ramp m4 [expr {$endX + 1}] $endY
+
+# Place the enable buffer, PMOS in a tapped well above the NMOS
+set yP -4.5
+set yN -9.5
+set firstX [expr {$capX - 4}]
+set secondX [expr {$firstX - 4}]
+rect nwell [expr {$secondX - 1.5}] [expr {$yP - 2.0}] [expr {$firstX + 1.5}] -1.5
+rect nsc [expr {$secondX - 1.0}] -2.685 [expr {$firstX + 1.0}] -2.515
+rect li [expr {$secondX - 1.1}] -2.685 [expr {$firstX + 1.1}] -2.515
+rect nsd [expr {$secondX - 1.12}] -2.745 [expr {$firstX + 1.12}] -2.455
+rect m3 [expr {-$vddX}] -1.5 [expr {$firstX + 1.0}] -0.9
+riser [expr {$firstX + 0.8}] -2.6 0 -1.2 3
+foreach x [list $firstX $secondX] {
+    set pColumns [mos sky130_fd_pr__pfet_01v8 $x $yP $invPW $invL 1 {}]
+    set nColumns [mos sky130_fd_pr__nfet_01v8 $x $yN $invNW $invL 1 {}]
+    rect m1 [expr {$x - 0.1}] [expr {$yN + $invNW / 2.0 + 0.16}] [expr {$x + 0.1}] [expr {$yP - $invPW / 2.0 - 0.16}]
+    set drain [lindex $pColumns 0]
+    set source [lindex $pColumns 1]
+    stack $drain $yP 1 2 0 0 1
+    stack $drain $yN 1 2 0 0 1
+    rect m2 [expr {$drain - 0.13}] $yN [expr {$drain + 0.13}] $yP
+    stack $source $yP 1 2 0 0 1
+    stack $source -2.6 0 2
+    rect m2 [expr {$source - 0.13}] $yP [expr {$source + 0.13}] -2.6
+    stack $source $yN 1 2 0 0 1
+    rect m2 [expr {$source - 0.13}] [expr {$yTail - 0.45}] [expr {$source + 0.13}] $yN
+}
+pin osc_en m1 $firstX -7
+
+# Join enable_b to the gates it drives and enable to the output resistor
+set yLink -7.0
+rect m1 $secondX [expr {$yLink - 0.15}] [expr {$secondX + 1.0}] [expr {$yLink + 0.15}]
+stack [expr {$secondX + 1.0}] $yLink 1 2
+set releaseX [expr {$firstX + 4}]
+rect m2 [expr {$secondX + 1.0}] [expr {$yLink - 0.2}] [expr {$releaseX + 1.0}] [expr {$yLink + 0.2}]
+rect m2 [expr {$outX - 0.13}] [expr {$yLink - 0.2}] [expr {$secondX - 0.22}] [expr {$yLink + 0.2}]
+rect m2 [expr {$outX - 0.13}] -3.0 [expr {$outX + 0.13}] $yLink
+stack $outX -3.0 1 2 0 0 1
+
+# Place the release switch, which empties tailgate while osc_en is low
+set yRelease -12.0
+rect m2 [expr {$releaseX - 1}] [expr {$yTailgateLine - 0.2}] 12 [expr {$yTailgateLine + 0.2}]
+set columns [mos sky130_fd_pr__nfet_01v8 $releaseX $yRelease $releaseW $releaseL 1 {}]
+stack [lindex $columns 0] $yRelease 1 2 0 0 1
+riser [lindex $columns 0] $yRelease 2 $yTailgateLine 2
+stack [lindex $columns 1] $yRelease 1 2 0 0 1
+rect m2 [expr {[lindex $columns 1] - 0.13}] [expr {$yTail - 0.45}] [expr {[lindex $columns 1] + 0.13}] $yRelease
+set yGateStrap [expr {$yRelease + $releaseW / 2.0 + 0.33}]
+rect m1 [lindex $columns 1] [expr {$yGateStrap - 0.17}] [expr {$releaseX + 1.2}] [expr {$yGateStrap + 0.17}]
+stack [expr {$releaseX + 1.0}] $yGateStrap 1 2
+rect m2 [expr {$releaseX + 0.87}] $yGateStrap [expr {$releaseX + 1.13}] $yLink
+
+# Tap the substrate under the ramp side's vss rail
+box values [um [expr {$outX + 3}]] [um [expr {$yTail - 0.535}]] [um [expr {$rampX - 3}]] [um [expr {$yTail - 0.365}]]
+sky130::subconn_draw
+for {set x [expr {$outX + 3.5}]} {$x < $rampX - 3} {set x [expr {$x + 4}]} {
+    stack $x [expr {$yTail - 0.45}] 0 2
+}
+
+# Place the divider and the replica resistor from vdd
+lassign [resistor $halfX -3.0 $halfL] endX yHalfTop
+lassign [resistor $halfX [expr {$yHalfTop - 3.0}] $halfL] endX yHalfBottom
+rect m1 [expr {$halfX - 0.125}] [expr {$yHalfTop - 3.0}] [expr {$halfX + 0.125}] $yHalfTop
+set yHalf [expr {$yHalfTop - 1.5}]
+stack $halfX -3.0 1 3 0 0 1
+stack $halfX $yHalfBottom 1 2 0 0 1
+rect m2 $halfX [expr {$yHalfBottom - 0.3}] $vssX [expr {$yHalfBottom + 0.3}]
+stack $vssX $yHalfBottom 2 3 0.8
+lassign [resistor $replicaX -3.0 $replicaRL] endX endY
+stack $replicaX -3.0 1 3 0 0 1
+rect m3 $replicaX -3.4 $vddX -2.6
+stack $endX $endY 1 2 0 0 1
+rect m2 [expr {$endX - 0.13}] $yVbias [expr {$endX + 0.13}] $endY
+
+# Place the replica, diode-connected on vbias, source on half
+set replicaHalf [halfWidth $replicaL $replicaM]
+set replicaMosX [expr {$replicaEnd - 4 - $replicaHalf}]
+set yReplica -30.0
+set columns [mos sky130_fd_pr__nfet_01v8 $replicaMosX $yReplica $replicaW $replicaL $replicaM bottom]
+strap $columns 0 [expr {$yReplica - 1.2}]
+strap $columns 1 [expr {$yReplica + 1.2}] 0.4 2 {} $halfX
+stack $halfX $yHalf 1 2 0 0 1
+rect m2 [expr {$halfX - 0.13}] [expr {$yReplica + 1.2}] [expr {$halfX + 0.13}] $yHalf
+set yReplicaGate [expr {$yReplica - $replicaW / 2.0 - 0.33}]
+stack $replicaMosX $yReplicaGate 1 2
+rect m2 [expr {$replicaMosX - 0.13}] $yReplicaGate [expr {$replicaMosX + 0.13}] [expr {$yReplica - 1.2}]
+set x [lindex $columns 0]
+rect m2 [expr {$x - 0.13}] $yVbias [expr {$x + 0.13}] [expr {$yReplica - 1.2}]
+
+# Tap the substrate below the replica through the bias MIM's bottom plate
+set yReplicaTap [expr {$yReplica - $replicaW / 2.0 - 3.0}]
+box values [um [expr {$replicaMosX - $replicaHalf - 1.5}]] [um [expr {$yReplicaTap - 0.085}]] [um [expr {$replicaMosX + $replicaHalf}]] [um [expr {$yReplicaTap + 0.085}]]
+sky130::subconn_draw
+
+# Place the bias MIM on vbias
+set biasCapX [expr {$replicaMosX - $replicaHalf - $biasC / 2.0 - 5}]
+set yBiasCap [expr {$yVbias + $biasC / 2.0 + 2.0}]
+place sky130_fd_pr__cap_mim_m3_1 $biasCapX $yBiasCap 0 w $biasC l $biasC
+stack $biasCapX $yVbias 2 4
+rect m4 [expr {$biasCapX - 0.4}] $yVbias [expr {$biasCapX + 0.4}] [expr {$yBiasCap - $biasC / 2.0 + 0.5}]
+riser [expr {$biasCapX - 3}] [expr {$yBiasCap + $biasC / 2.0}] 3 [expr {$yTail - 0.45}] 2
+stack [expr {$replicaMosX - $replicaHalf - 1.0}] $yReplicaTap 0 3
+rect m3 [expr {$biasCapX + $biasC / 2.0}] [expr {$yReplicaTap - 0.25}] [expr {$replicaMosX - $replicaHalf - 1.0}] [expr {$yReplicaTap + 0.25}]
+
+# Tap the substrate under the bias side's vss rail
+set from [expr {$gridOuter + 5}]
+set to [expr {$replicaEnd - 2}]
+box values [um $from] [um [expr {$yTail - 0.535}]] [um $to] [um [expr {$yTail - 0.365}]]
+sky130::subconn_draw
+for {set x [expr {$from + 0.5}]} {$x < $to} {set x [expr {$x + 4}]} {
+    stack $x [expr {$yTail - 0.45}] 0 2
+}
+
+# Write the GDS
+file mkdir $out
+gds write $out/ilo_core.gds
+puts "ilo_core: wrote $out/ilo_core.gds"
+quit -noprompt
