@@ -53,6 +53,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilo_core.tcl \
 	    < /dev/null > build/layout/magic.log 2>&1
 	grep 'ilo_core: wrote' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl \
+	    < /dev/null > build/layout/extract.log 2>&1
+	grep 'ilo_core: wrote' build/layout/extract.log
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout.py

@@ -13,7 +13,7 @@ set biasC 10
 set coupleC 42;  set gateRL 20
 set varW 5;      set varL 0.5;    set varM 40
 set fixedC 16.2
-set fixedW 5;    set fixedL 1;    set fixedM 32
+set fixedW 5;    set fixedL 1;    set fixedM 22
 set unitC 9.8
 set switchW 5;   set switchL 0.15; set switchM 12
 set holdW 0.42;  set holdL 0.15

@@ -52,8 +52,8 @@ XMvarn vtune gaten vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=40 mult=40 ad=0
 * Split between a MIM and an always-inverted NMOS so that the MIM stays
 * below 70% of the tank and part of the corner shift is MOS.
 XCfixed tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
-XMfixedp vss tankp vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=32 mult=32 ad=0.725 as=0.7703 pd=5.29 ps=5.621
-XMfixedn vss tankn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=32 mult=32 ad=0.725 as=0.7703 pd=5.29 ps=5.621
+XMfixedp vss tankp vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=22 mult=22 ad=0.725 as=0.7703 pd=5.29 ps=5.621
+XMfixedn vss tankn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=22 mult=22 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 
 * capacitor bank
 * Each unit steps about 4.9% of C_min. The 60 um switch keeps the unit's Q near 40,

@@ -33,8 +33,8 @@ Xwindow vtune sense flag_hi flag_lo ib_comparator vdd vss window_comparator
 * wire loads between blocks
 Cwap ap vss 15f
 Cwan an vss 15f
-Cwtankp tankp vss 50f
-Cwtankn tankn vss 50f
+Cwtankp tankp vss 20f
+Cwtankn tankn vss 20f
 Cwramp ramp vss 20f
 Cwoutp out_p vss 20f
 Cwoutn out_n vss 20f
