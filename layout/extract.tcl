@@ -3,7 +3,9 @@
 # Extract the drawn core with wiring capacitance, finger by finger
 crashbackups stop
 drc off
-gds read build/layout/ilo_core.gds
+set root [pwd]
+cd build/layout
+gds read ilo_core.gds
 load ilo_core
 select top cell
 expand
@@ -16,10 +18,10 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
-ext2spice -o build/layout/ilo_core.fingers.spice
+ext2spice -o ilo_core.fingers.spice
 
 # Give the subcircuit the schematic's ports, in its order
-set channel [open spice/ilo_core.spice]
+set channel [open [file join $root spice ilo_core.spice]]
 set schematic [read $channel]
 close $channel
 if {![regexp -line {^\.subckt\s+ilo_core\s+(.*)$} $schematic -> ports]} {
@@ -41,7 +43,7 @@ proc number {text} {
 # one device with m. Magic puts a shared diffusion's whole area on one finger, so
 # the areas are summed over the group and shared out again. mult keeps the array's
 # whole area in a mismatch draw.
-set channel [open build/layout/ilo_core.fingers.spice]
+set channel [open ilo_core.fingers.spice]
 set lines [split [read $channel] "\n"]
 close $channel
 set nets {}
@@ -116,7 +118,7 @@ foreach port $ports {
         quit -noprompt
     }
 }
-set channel [open build/layout/ilo_core.pex.spice w]
+set channel [open ilo_core.pex.spice w]
 puts $channel "* ilo_core extracted by Magic from build/layout/ilo_core.gds (layout/extract.tcl), parallel fingers merged"
 puts -nonewline $channel [join $out "\n"]
 close $channel
