@@ -75,6 +75,10 @@ The last law was chosen from a fit of the exponent against the units' current, a
 
 **Bank re-centred.** With the coupled varactor the bank covered 1.443 to 1.894 GHz at ff_cold, above the 1.43 GHz that leaves room for the extraction (tune bench, first run after the change). The bank unit grew from 9.4 um to 9.8 um, and the schematic now covers 1.4185 to 1.8024 GHz at every corner, with at least 20.5 MHz of overlap (tune bench, every corner, schematic with the core's wiring estimated at 30 fF per tank side).
 
+**Extraction lowered the top of the band.** The first drawn core ran 6.4% below its schematic at bank code 0 and 3.1% below at code 15 (small-signal tank runs of the core with its coils, ss_hot), and reached only 1.756 GHz in the core bench at ss_hot against its 1.75 GHz row. The share of the extracted capacitance, found by removing groups of Magic's wiring capacitors from the extracted netlist one at a time (core bench, tt), was 2.4% from the bank nodes (mostly the fringe between the source and drain columns of each off switch, in series with its MIM), 1.2% from the tank to the substrate, 1.0% from the coupling MIMs' bottom plates, 1.0% between tankp and tankn and 0.35% from the tail. The bank node and the pair's drains were moved to the inner diffusion columns, and the always-inverted NMOS of the fixed tank capacitance went from 32 to 22 units a side, about 0.43 pF, which recovers 5.7% at code 0 and 3.0% at code 15 (same small-signal runs). The core bench then gives 1.854 GHz or more at every corner on the extraction (`signoff run signoff/ilo_core.toml`).
+
+**Extracted core too slow in the macro.** Magic extracts every finger of an m-array as its own device, 644 NMOS in all, and the tuning run of the tune bench took 5.4 times its schematic CPU time (run `tuning` at tt, 815 s for 640 ns against 178 s for 760 ns). layout/extract.tcl therefore extracts the core itself, with the same capacitance, and merges the parallel fingers into one device with m and mult (74 MOS devices). Magic puts a shared diffusion's whole area on one finger, so the script sums the areas over each group and shares them out again. signoff simulates this netlist in the macro (`extracted` in signoff/kaplock.toml). It holds 2469 fF of wiring capacitance against 2559 fF in signoff's own extraction.
+
 **Shift from acquisition to lock.** In acquisition the tail is off and the tank is a tuned buffer, and in lock it oscillates. At the same vtune the oscillating tank runs 10.7 to 17.9 MHz below the small-signal tank (tune bench, `shift_mhz`, every corner), because the pair's gate capacitance grows when its tail conducts and the varactor averages its capacitance over the swing. The plan budgets 5 MHz. The lock range is 28 MHz or more on each side at every corner, so the acquisition error of 4 MHz plus this shift stays inside the lock range at every corner, but it is more than the half of the lock range that the plan asks for. The handover runs at the extreme corners are the test of it. The lock-range chirp now spans 70 MHz each side of 1.60 GHz, because the free-running tank sits about 15 MHz low and a 50 MHz span cut the lower edge of the lock range short.
 
 **Slow tail of the locked loop near the null.** When the copy nearly matches the interferer (trim runs at codes 9 to 11), vtune still moves 2 to 8 mV over the DFT window after 600 ns at ss_cold, ff_hot and two mismatch samples (cancel bench runs `locked_9` and `locked_11`), and the lock check refuses those runs. The detector's signal chain limits, so its gain falls with the residual near the null. A longer settle or a loop gain that holds near the null is the next step.
