@@ -8,7 +8,7 @@ set interferer 1.6e9
 set desired 1.3e9
 set upper 1.9e9
 set tones [list $interferer -35 $desired -60 $upper -60]
-set settle 400e-9
+set settle 500e-9
 set window 200e-9
 set referenceSettle 50e-9
 set referenceWindow 100e-9
@@ -64,6 +64,9 @@ proc locked_run {gain} {
     set copy [list [expr {1.0 - $real}] [expr {-$imaginary}]]
     puts [format "locked_%d: copy %.2f dB and %.1f degrees against the main path" $gain [figures::db [tone::magnitude $copy]] [tone::phase_deg $copy]]
     dict set results $gain [dict create plot $plot start $start stop $stop residual $residual copy $copy]
+
+    # Preset the next runs where this one locked
+    set vtune [tone::mean {*}[tone::window $time [raw::vector $plot v(vtune)] $start $stop]]
     return [dict get $results $gain]
 }
 set results [dict create]

@@ -18,7 +18,7 @@ set senseRise 1000e-9
 set stop 1700e-9
 
 # Gain code found by the cancel bench at typical
-set gain 10
+set gain 7
 
 top::setup
 set saves {v(out_p) v(out_n) v(xk.tankp) v(xk.tankn) v(vtune)}

@@ -9,32 +9,41 @@ XMIN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 XMD0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * locked pair, degenerated
-* The detector saturates far from the null in lock, so the locked pair carries 31 uA
-* for slew but keeps about 0.09 mA/V through 12.7 kohm between its sources.
-XMTL1 cl1t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTL2 cl2t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The linear detector's gain per radian follows its signal, so at the sense step it moves
+* from node A's interferer to the summing output's: the detector bench measures a step of
+* 1.02 to 1.56 over the corners (1.12 at tt), not the 3 to 6 first expected, because the
+* locked network attenuates the output about twice as much as the acquisition network
+* attenuates node A. The locked pair is sized for the first circuit's loop gain near the
+* locked null at tt (pump_residual_ua_per_rad 36 against 33), which is the acquisition
+* tail's increase below divided by 1.3: 6.8 kohm between its sources with 31 uA a side give
+* about 0.17 mA/V with the ramp high (0.09 before).
+XMTL1 cl1t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL2 cl2t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSL1 cl1 en cl1t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSL2 cl2 en cl2t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 pa detp cl1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMN2 pb detn cl2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRdeg cl1 cl2 vss sky130_fd_pr__res_high_po_0p35 l=12
+XMP2 pa detp cl1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN2 pb detn cl2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRdeg cl1 cl2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 
-* acquisition tail, 9 units, about 0.3 mA/V with the locked pair
+* acquisition tail, 17 units, about 0.55 mA/V with the locked pair
+* The linear detector gives about 0.26 V/rad at acquisition drive (tt), half of the first
+* circuit's limiting one, so the tail nearly doubles to keep the first circuit's current
+* per radian of tank phase (detector bench: 122 against 120 uA per radian at tt).
 * its reference is stolen by XMR as ramp rises, so Gm falls to the locked pair's
 XMA0 pa0 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA1 pa0 pa0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2 na0 pa0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA3 na0 na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR na0 ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTA ct na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA ct na0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=17 mult=17 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail switch
 XMSW cs en ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * acquisition pair
 * wide and long, weak inversion, so Gm follows the tail current
-XMP1 pa detp cs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMN1 pb detn cs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMP1 pa detp cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN1 pb detn cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * mirrors to vtune
 * lvt PMOS keeps the pair's drains high at 1.62 V

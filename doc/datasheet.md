@@ -2,9 +2,9 @@
 
 ## Operation
 
-kaplock takes a 1.0 to 2.0 GHz signal from a 100 ohm differential source and delivers it to a passive mixer at out_p and out_n, with one strong narrowband interferer removed. The main path is two pseudo-differential stages. lna_input is a resistive shunt-feedback stage that matches the input and drives node A. lna_sum is a cascoded transconductor into the summing load, two lumped coils of 12 nH from vdd to the outputs with a fixed MIM and a shunt resistor, which peak near 1.9 GHz.
+kaplock takes a 1.0 to 2.0 GHz signal from a 100 ohm differential source and delivers it to a passive mixer at out_p and out_n, with one strong narrowband interferer removed. The main path is two pseudo-differential stages with staggered peaks. lna_input is a resistive shunt-feedback stage that matches the input and drives node A, where a 52 nH lumped coil across the two sides and 270 fF of MIM a side peak it near 1.25 GHz. lna_sum is a cascoded transconductor into the summing load, two lumped coils of 25 nH from vdd to the outputs damped by a 530 ohm shunt resistor, which peak near 1.83 GHz. Together they keep the main path flat within 3 dB from 1.0 to 2.0 GHz.
 
-Node A also drives ilo_injection, a cascoded transconductor of 21.8 mS per side into the tank of ilo_core. The tank is two lumped coils of 2 nH (Q 10 at 1.6 GHz) from vdd, a 15-unit thermometer bank of cap_mim_m3_1 with NMOS switches, and inversion-mode nfet_01v8 varactors on vtune. The cross-coupled NMOS pair oscillates from a 2 mA tail that ramps up with osc_en. The oscillator locks to the interferer, which it amplifies far more than a desired signal 300 MHz away. injection_buffer turns the tank voltage into a current of opposite sign at the summing load, so the interferer cancels there. Its gain is set by gain[3:0] through a ratio mirror whose gain follows (19 + code)/(28 - code), close to linear in dB.
+Node A also drives ilo_injection, a cascoded transconductor of 21.8 mS per side into the tank of ilo_core. The tank is two lumped coils of 2 nH (Q 10 at 1.6 GHz) from vdd, a 15-unit thermometer bank of cap_mim_m3_1 with NMOS switches, and inversion-mode nfet_01v8 varactors on vtune. The varactor gates are AC-coupled to the tank through MIMs and biased at half the supply plus the Vgs of a replica, so that the varactor's steepest slope sits mid-window at every supply. The cross-coupled NMOS pair oscillates from a 2 mA tail that ramps up with osc_en. The oscillator locks to the interferer, which it amplifies far more than a desired signal 300 MHz away. injection_buffer turns the tank voltage into a current of opposite sign at the summing load, so the interferer cancels there. Its gain is set by gain[3:0] through a ratio mirror whose current follows (18.25 + code)/(25 - code), which gives 9 dB of range in steps of 0.58 to 0.68 dB.
 
 The copy must arrive with the interferer's amplitude and phase. The amplitude is set by the trim code. The phase is set by the phase-alignment loop. phase_detector multiplies its signal input with the tank voltage shifted by 90 degrees. Its signal input is node A while sense is low (acquisition) and the summing output while sense is high (locked), where its locked input network adds the phase of the copy path from tank to output. charge_pump turns the detector's output into a current, whose transconductance falls as the oscillator's tail ramps up, and loop_filter integrates it onto vtune through a series R-C with a small shunt capacitor. preset holds vtune at vdd/2. window_comparator flags vtune outside a search window (0.30 vdd to 0.70 vdd) while sense is low and outside a tracking window (0.20 vdd to 0.80 vdd) while sense is high. aux_en low turns the injection path off and gates osc_en inside the macro.
 
@@ -51,7 +51,7 @@ The published design was built in a 0.18 um process with on-chip spirals. kaploc
 
 - The coils are lumped, with Q 10 at 1.6 GHz, and stay outside the drawn core, because the PDK has no inductor model for simulation and Magic extracts no inductance.
 - The coarse tuning is a 15-unit thermometer bank of switched cap_mim_m3_1, so that a band-select search can place the tank within the varactor's range at every corner.
-- The varactor is an inversion-mode nfet_01v8 with its gate on the tank, the device that the PDK models over corners.
+- The varactor is an inversion-mode nfet_01v8, the device that the PDK models over corners, with its gate AC-coupled to the tank and biased from a replica.
 - The band is centred on 1.6 GHz with an interferer from 1.50 to 1.70 GHz, inside a 1.0 to 2.0 GHz receive band.
 - The loop's detector reads node A while it acquires and the residual once locked, and the oscillator's tail ramps under the running loop, so that the hand-over from a tuned buffer to a locked oscillator is continuous.
 
