@@ -81,7 +81,32 @@ The last law was chosen from a fit of the exponent against the units' current, a
 
 **Shift from acquisition to lock.** In acquisition the tail is off and the tank is a tuned buffer, and in lock it oscillates. At the same vtune the oscillating tank runs 10.7 to 17.9 MHz below the small-signal tank (tune bench, `shift_mhz`, every corner), because the pair's gate capacitance grows when its tail conducts and the varactor averages its capacitance over the swing. The plan budgets 5 MHz. The lock range is 28 MHz or more on each side at every corner, so the acquisition error of 4 MHz plus this shift stays inside the lock range at every corner, but it is more than the half of the lock range that the plan asks for. The handover runs at the extreme corners are the test of it. The lock-range chirp now spans 70 MHz each side of 1.60 GHz, because the free-running tank sits about 15 MHz low and a 50 MHz span cut the lower edge of the lock range short.
 
-**Slow tail of the locked loop near the null.** When the copy nearly matches the interferer (trim runs at codes 9 to 11), vtune still moves 2 to 8 mV over the DFT window after 600 ns at ss_cold, ff_hot and two mismatch samples (cancel bench runs `locked_9` and `locked_11`), and the lock check refuses those runs. The detector's signal chain limits, so its gain falls with the residual near the null. A longer settle or a loop gain that holds near the null is the next step.
+**Slow tail of the locked loop near the null.** When the copy nearly matched the interferer (trim runs at codes 9 to 11), vtune still moved 2 to 8 mV over the DFT window after 600 ns at ss_cold, ff_hot and two mismatch samples (cancel bench runs `locked_9` and `locked_11` of the first circuit), and the lock check refused those runs. The limiting detector was blamed at first, but in the detector bench the first circuit's gain per radian does not collapse near the null: its gain at the trimmed residual is higher than at the uncancelled interferer, because the uncancelled interferer compresses it (detector bench, every corner, first circuit, ratio 1.04 to 1.98).
+
+**Linear locked detector.** Both signal stages of phase_detector are now degenerated (0.76 kohm between the sources, 150 uA a side, a gain of about 1.5 each), with the limiter's loads and pairs, so the signal path stays linear from the uncancelled interferer (90 to 145 mV at the summing output) down to the trimmed residual (1.8 to 2.9 mV) with the desired tones present. Two 3.2 fF MOS capacitors at the first stage's outputs put back the gate capacitance that the degeneration removes, so that the signal and LO delays still track. The gain ratio is 1.00 to 1.13 and the acquisition error 0.10 to 2.31 degrees (detector bench, every corner), against 1.04 to 1.98 and 2.02 to 6.57 degrees for the first circuit in the same bench. The Gilbert pair's tail was in triode at ss_cold and ss_hot, in the first circuit too. An lvt quad, a smaller common resistor on the second stage and a 0.1 V higher gate bias of the first stage put every device 0.1 V or more above saturation at ss_cold.
+
+**Sense step smaller than planned.** The locked input network attenuates the summing output about twice as much as the acquisition network attenuates node A, so the detector's gain per radian steps by only 1.02 to 1.56 when sense rises (detector bench, every corner), not the 3 to 6 of the plan. A linear detector also has about half the acquisition gain of the limiting one. The pump's acquisition tail therefore doubled (9 to 17 units) to keep the first circuit's acquisition current per radian, and the locked pair (10 units, 6.8 kohm) gives 33 to 36 uA per radian at tt near the locked null.
+
+**Acquisition null moves with the interferer's level.** The limiter's delay depends on the LO amplitude, and the linear signal path no longer shares it. At tt the acquisition error goes from +3.1 degrees at half drive to -6.1 degrees at double drive, and at ss_cold from +4.4 to -9.7 degrees (detector bench at scaled drive). The limiting first circuit moved less. This enters the lock time over the interferer's level range, which the model will show.
+
+**Locked loop in the mismatch samples.** After the detector change the cancel bench locked at tt and ss_cold and in eight of ten samples there (settle 400 ns). Both failures were in the first locked run, at code 8. tt sample 4 crept (vtune falling with a time constant of about 150 ns where the varactor is flat, 3.05 mV over the window) and ss_cold sample 3 rang at about 10 MHz (2.02 mV), so a loop gain that holds over the varactor's slope is still wanted. The cancel bench now settles for 500 ns and starts each later run from the vtune where the previous one locked.
+
+## Crossed corners
+
+The locked corners move process, supply, temperature and the passives together. `make crossed` (benches/crossed.sh) runs each block's shortest bench at the crossings that the ranges allow and the locked corners do not hold: fast silicon at 105 C and 1.62 V (ff_hot_low_vdd), slow silicon with the passives low at -40 C and 105 C (ss_cold_rc_low, ss_hot_rc_low), and fast silicon with the passives high at both temperatures (ff_cold_rc_high, ff_hot_rc_high). Slow silicon at -40 C and 1.62 V is the locked corner ss_cold. The first run of it (noise, band, stability, trim, feedthrough and tune, with ilo_core still a schematic) gave:
+
+| bench | figure | worst crossing |
+|---|---|---|
+| noise | noise figure | 5.82 dB at ss_hot_rc_low |
+| band | flatness | 2.53 dB at ff_hot_rc_high |
+| stability | phase margin | 129.3 degrees at ss_cold_rc_low |
+| trim | range, largest step | 9.04 dB at ff_cold_rc_high, 0.69 dB at ss_hot_rc_low |
+| feedthrough | tank to node A | -54.1 dB at ff_hot_rc_high |
+| tune | lowest, highest frequency | 1.4224 GHz at ss_hot_rc_low, 1.8031 GHz at ff_hot_rc_high |
+| tune | overlap, start-up | 23.5 MHz, 166 ns at ff_hot_rc_high |
+| tune | lock range | 26.1 MHz above at ff_hot_low_vdd |
+
+Every figure but the trim step, which misses at every corner, meets its row. The passives against the transistors move the bank the other way from the locked corners: slow silicon with low capacitance tunes highest at the bottom of the bank, and fast silicon with high capacitance lowest at the top.
 
 ## Measurements
 
