@@ -48,13 +48,22 @@ proc locked_run {gain} {
         return [dict get $results $gain]
     }
     set stop [expr {$settle + $window}]
-    set plot [top::run locked_$gain [dict create bank $code gain $gain aux_en 1 osc_en 1 sense 1 preset 0 \
-        tones $tones stop $stop step $step save $saves ic [preset::initial $vtune]]]
-    set time [raw::vector $plot time]
     set start [expr {$stop - $window}]
-    set tank [top::differential $plot xk.tankp xk.tankn]
-    set check [tone::lock_check $time $tank [raw::vector $plot v(vtune)] $interferer $start $stop]
-    puts [format "locked_%d: period error %.2e, vtune span %.2f mV" $gain [dict get $check period_error] [expr {1e3 * [dict get $check vtune_span]}]]
+
+    # A run whose tank follows the interferer but whose vtune still creeps is run once
+    # more from where it ended, because the first preset can lie 0.1 V from the lock.
+    foreach name [list locked_$gain relocked_$gain] {
+        set plot [top::run $name [dict create bank $code gain $gain aux_en 1 osc_en 1 sense 1 preset 0 \
+            tones $tones stop $stop step $step save $saves ic [preset::initial $vtune]]]
+        set time [raw::vector $plot time]
+        set tank [top::differential $plot xk.tankp xk.tankn]
+        set check [tone::lock_check $time $tank [raw::vector $plot v(vtune)] $interferer $start $stop]
+        puts [format "%s: period error %.2e, vtune span %.2f mV" $name [dict get $check period_error] [expr {1e3 * [dict get $check vtune_span]}]]
+        if {[dict get $check locked] || [dict get $check period_error] > 1e-4} {
+            break
+        }
+        set vtune [tone::mean {*}[tone::window $time [raw::vector $plot v(vtune)] [expr {$stop - 20e-9}] $stop]]
+    }
     if {![dict get $check locked]} {
         error "the oscillator did not lock at gain code $gain, so no figure is printed"
     }
