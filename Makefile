@@ -6,10 +6,10 @@ SIGNOFF = signoff
 .PHONY: cancel test measure-tests bench time-cancel handover-corners crossed plots layout layout-plot clean
 
 # Cancellation at one corner, typical by default
-cancel:
-	$(SIGNOFF) sim signoff/kaplock.toml cancel --corner $(CORNER)
+cancel: layout
+	$(SIGNOFF) sim signoff/kaplock.toml cancel --corner $(CORNER) --samples 0
 
-# Measurement tests, then signoff run on every configuration
+# Measurement tests, the drawn core, then signoff run on every configuration
 test:
 	tests/run
 
@@ -17,17 +17,17 @@ measure-tests:
 	tclsh tests/measure_tests.tcl
 
 # One bench at one corner, e.g. make bench BENCH=tune CORNER=ss_hot
-bench:
-	$(SIGNOFF) sim signoff/kaplock.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)_$(CORNER)
+bench: layout
+	$(SIGNOFF) sim signoff/kaplock.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)_$(CORNER)
 
 # CPU time of one cancel run at ss_hot
-time-cancel:
+time-cancel: layout
 	mkdir -p build/timing
-	/usr/bin/time -v $(SIGNOFF) sim signoff/kaplock.toml cancel --corner ss_hot --out build/timing/cancel_ss_hot \
+	/usr/bin/time -v $(SIGNOFF) sim signoff/kaplock.toml cancel --corner ss_hot --samples 0 --out build/timing/cancel_ss_hot \
 	    2>&1 | tee build/timing/cancel_ss_hot.log | grep -E 'suppression_db|User time|System time|Elapsed'
 
 # Handover at the extreme corners and band edges, recorded in doc/design_notes.md
-handover-corners:
+handover-corners: layout
 	mkdir -p build/handover
 	for corner in ss_cold ss_hot ff_hot; do \
 	    for interferer in 1.5e9 1.7e9; do \
@@ -38,7 +38,7 @@ handover-corners:
 	grep -H -E 'suppression_db|tank_others_db|locked|Error|error' build/handover/*.log
 
 # Each block's shortest bench at the crossed corners, recorded in doc/design_notes.md
-crossed:
+crossed: layout
 	benches/crossed.sh | tee build/crossed.log
 
 # Datasheet plots from the last signoff run (needs gnuplot)
