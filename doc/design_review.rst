@@ -1,7 +1,7 @@
 Design review of the kaplock plan
 =================================
 
-The plan was reviewed before any circuit was designed, by hand calculation only. Each row gives the failing case that was shown, its severity, the fix that the design carries, and the run that covers it. Findings DR-1 to DR-11 come from the first review. Findings SR-1 and SR-2 come from a second reading of the plan. Status is ``done`` where the covering run exists and passes, ``open`` where it does not exist yet or misses.
+The plan was reviewed before any circuit was designed, by hand calculation only. Each row gives the failing case that was shown, its severity, the fix that the design carries, and the run that covers it. Findings DR-1 to DR-11 come from the first review. Findings SR-1 and SR-2 come from a second reading of the plan. Findings FC-1 to FC-14 come from the review of the first circuit on transistors, and their runs are those of the sign-off run that the README's results table names. Status is ``done`` where the covering run exists and passes, ``open`` where it does not exist yet or misses.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,87 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - The locked input network of the detector adds a phase offset to its 90 degrees (theta_lock) that stands for the copy path from tank to output.
      - cancel bench, and the model (not built)
      - done at tt (copy within 1.5 degrees at every trim code), open where the cancel bench gives no figure
+   * - FC-1
+     - The varactor's C-V step sat at vtune = vdd - Vth, at the top of the window at 1.98 V, so the locked loop slewed into the flat part at ff_cold.
+     - blocks suppression at ff_cold and ff_hot
+     - Varactor gates AC-coupled through 42 um MIMs and fed through 21 kohm from half the supply plus the Vgs of a 20-unit replica. The bank was re-centred, and after the extraction the fixed MOS capacitance was reduced.
+     - tune bench at every corner (project row ``varactor_centring``, figure ``varactor_offset``), cancel bench at every corner
+     - FC1_STATUS
+   * - FC-2
+     - A limiting detector was thought to lose its gain near the null with the desired tones present.
+     - blocks suppression at ss_cold, ff_hot and two samples
+     - Both signal stages degenerated, linear from the uncancelled interferer to the trimmed residual. The detector bench showed that the first circuit's gain did not collapse either. The remaining slow locked loop is listed as ``locked_loop_settling``.
+     - detector bench at every corner (project row ``detector_gain_ratio``), cancel bench at every corner and sample
+     - FC2_STATUS
+   * - FC-3
+     - The cancel bench took 18.5 to 23.9 CPU-minutes a corner.
+     - loses margin against the CI time
+     - Trim from one locked run and the buffer's gains from an .ac run of injection_buffer, then one run at the predicted code and at most one more. Neighbours only at the nominal typical run.
+     - CPU times in the design notes
+     - FC3_STATUS
+   * - FC-4
+     - The stability bench loaded the LNA with capacitors.
+     - false confidence
+     - Both feedback resistors are broken inside the whole macro with every block attached, at aux_en low and high, in differential and common mode.
+     - stability bench at every corner (row ``amplifier_stability``)
+     - FC4_STATUS
+   * - FC-5
+     - A failed operating point passed the benches' log check.
+     - possible false pass
+     - meas/log.tcl refuses a log with the line 'Transient op started'.
+     - measurement test ``log_refuses_transient_op``
+     - done
+   * - FC-6
+     - The first LNA stage was not peaked.
+     - misses the staggered peaks
+     - A 52 nH coil and 270 fF a side at node A peak lna_input near 1.25 GHz, and damped 25 nH coils peak lna_sum near 1.83 GHz.
+     - band bench at every corner (project row ``band_flatness``)
+     - FC6_STATUS
+   * - FC-7
+     - A design note said that the MIM corner is not simulated.
+     - misleads the tank budget
+     - The note is corrected: signoff's corners move the MIM by +11.5% and -11%.
+     - none beyond a reading
+     - done
+   * - FC-8
+     - The handover had no record beyond typical, and the acquisition-to-lock shift was never printed.
+     - missing evidence for DR-1 and DR-4
+     - The tune bench prints ``shift_mhz``, and ``make handover-corners`` runs ss_cold, ss_hot and ff_hot at 1.50 and 1.70 GHz.
+     - tune bench at every corner, handover runs in the design notes
+     - FC8_STATUS
+   * - FC-9
+     - Both trim rows can hold only with exactly equal steps.
+     - loses a row by arithmetic
+     - The mirror law was fitted to the units' gm. The range holds and the step row is out of reach with its best figure.
+     - trim bench at every corner, four attempts in doc/records
+     - FC9_STATUS
+   * - FC-10
+     - The ramp is too fast for the loop, so the handover rests on the lock range.
+     - blocks lock at ss_hot
+     - The acquisition error is held to 3 degrees by the detector bench, and the lock range is measured with a chirp wide enough for the shift.
+     - handover runs at the extreme corners, detector and tune benches, the model's lock-time sweep (not built)
+     - FC10_STATUS
+   * - FC-11
+     - The limiter's delay enters the acquisition error.
+     - blocks the handover if lost
+     - The degenerated signal stages keep the limiter's loads and pairs, and two 3.2 fF MOS capacitors put back the gate capacitance that the degeneration removes.
+     - detector bench at every corner (project row ``detector_acquisition_error``)
+     - FC11_STATUS
+   * - FC-12
+     - The sense step multiplies the loop gain.
+     - blocks the locked crossover
+     - The step measures 1.02 to 1.56, not 3 to 6, because the locked network attenuates more. The pump's acquisition tail doubled and the locked pair was sized for the first circuit's locked current per radian.
+     - detector bench (``sense_step_ratio``), the model's crossover in each mode (not built)
+     - open: the crossover and margin at the sense step come with the model
+   * - FC-13
+     - Two design documents disagreed with the design.
+     - misleads the next designer
+     - DR-11's row is corrected, and the plan describes the fast ramp.
+     - none beyond a reading
+     - done
+   * - FC-14
+     - Mismatch samples overstated the mismatch of every m-array.
+     - misleads the trim and the mismatch row
+     - Every device copied with m carries mult of the same value, and the extraction of ilo_core gives each merged array its mult.
+     - cancel bench's ``trim_code`` at each sample
+     - FC14_STATUS

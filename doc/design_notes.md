@@ -79,7 +79,7 @@ The last law was chosen from a fit of the exponent against the units' current, a
 
 **Extracted core too slow in the macro.** Magic extracts every finger of an m-array as its own device, 644 NMOS in all, and the tuning run of the tune bench took 5.4 times its schematic CPU time (run `tuning` at tt, 815 s for 640 ns against 178 s for 760 ns). layout/extract.tcl therefore extracts the core itself, with the same capacitance, and merges the parallel fingers into one device with m and mult (74 MOS devices). Magic puts a shared diffusion's whole area on one finger, so the script sums the areas over each group and shares them out again. signoff simulates this netlist in the macro (`extracted` in signoff/kaplock.toml). It holds 2469 fF of wiring capacitance against 2559 fF in signoff's own extraction.
 
-**Shift from acquisition to lock.** In acquisition the tail is off and the tank is a tuned buffer, and in lock it oscillates. At the same vtune the oscillating tank runs 10.7 to 17.9 MHz below the small-signal tank (tune bench, `shift_mhz`, every corner), because the pair's gate capacitance grows when its tail conducts and the varactor averages its capacitance over the swing. The plan budgets 5 MHz. The lock range is 28 MHz or more on each side at every corner, so the acquisition error of 4 MHz plus this shift stays inside the lock range at every corner, but it is more than the half of the lock range that the plan asks for. The handover runs at the extreme corners are the test of it. The lock-range chirp now spans 70 MHz each side of 1.60 GHz, because the free-running tank sits about 15 MHz low and a 50 MHz span cut the lower edge of the lock range short.
+**Shift from acquisition to lock.** In acquisition the tail is off and the tank is a tuned buffer, and in lock it oscillates. At the same vtune the oscillating tank runs below the small-signal tank, because the pair's gate capacitance grows when its tail conducts and the varactor averages its capacitance over the swing: 10.7 to 17.9 MHz with the schematic core and 5.7 to 13.4 MHz with the extracted core (tune bench, `shift_mhz`, every corner). The plan budgets 5 MHz, and signoff/pending lists the excess. With the acquisition error of the detector bench (at most 2.3 degrees, about 3.2 MHz) the sum stays within half the lock range below the free-running frequency at every corner (40 MHz or more on that side). The lock-range chirp spans 70 MHz each side of 1.60 GHz, because a 50 MHz span cut the lower edge of the lock range short once the free-running tank sat below 1.60 GHz.
 
 **Slow tail of the locked loop near the null.** When the copy nearly matched the interferer (trim runs at codes 9 to 11), vtune still moved 2 to 8 mV over the DFT window after 600 ns at ss_cold, ff_hot and two mismatch samples (cancel bench runs `locked_9` and `locked_11` of the first circuit), and the lock check refused those runs. The limiting detector was blamed at first, but in the detector bench the first circuit's gain per radian does not collapse near the null: its gain at the trimmed residual is higher than at the uncancelled interferer, because the uncancelled interferer compresses it (detector bench, every corner, first circuit, ratio 1.04 to 1.98).
 
