@@ -108,6 +108,23 @@ The locked corners move process, supply, temperature and the passives together. 
 
 Every figure but the trim step, which misses at every corner, meets its row. The passives against the transistors move the bank the other way from the locked corners: slow silicon with low capacitance tunes highest at the bottom of the bank, and fast silicon with high capacitance lowest at the top.
 
+The detector bench at the same crossings (after the linear detector went in) gave a gain ratio of at most 1.2, but an acquisition error of 3.65 degrees at ss_cold_rc_low, 3.34 at ss_hot_rc_low and 9.32 at ff_cold_rc_high against its 3 degrees, and 0.51 and 2.16 degrees at the other two (detector bench, `make crossed`). The R-C networks at the detector's inputs move with the passives while the limiter's delay moves with the transistors, so the two no longer cancel when the passives and the transistors go opposite ways. signoff/pending lists it. The tune bench at the crossings ran with the schematic core, before ilo_core was drawn.
+
+## Handover at the extreme corners
+
+`make handover-corners` runs the handover bench (acquisition on node A from a preset, the tail ramp, then lock on the residual) at ss_cold, ss_hot and ff_hot with the interferer at 1.50 and 1.70 GHz, at the typical gain code 7, which is not trimmed for those frequencies. Its run with the linear detector and the extracted core gave:
+
+| corner | interferer | bank code | locked | other tones in the tank | suppression at code 7 |
+|---|---|---|---|---|---|
+| ss_cold | 1.50 GHz | 7 | yes | 42.6 dB down | 24.9 dB |
+| ss_cold | 1.70 GHz | 1 | yes | 70.3 dB down | 12.2 dB |
+| ss_hot | 1.50 GHz | 7 | yes | 43.6 dB down | 18.7 dB |
+| ss_hot | 1.70 GHz | 1 | yes | 61.8 dB down | 13.4 dB |
+| ff_hot | 1.50 GHz | 11 | no | 45.1 dB down | none |
+| ff_hot | 1.70 GHz | 4 | yes | 73.5 dB down | 20.8 dB |
+
+At ff_hot and 1.50 GHz the tank followed the interferer within 2e-5 of its period, but vtune was still falling 11.9 mV over the last 200 ns of the 1.7 us run, from 0.82 V at the sense step to 0.71 V at the end. The locked loop is slow there, as in the first locked run of the cancel bench at ff_hot, so the bench refused the run. signoff/pending lists it. The suppression at 1.70 GHz is lower because the main path's gain, and so the right trim code, differs from 1.60 GHz.
+
 ## Measurements
 
 **Tank purity counted integration error.** The first single-tone check after the handover took the tone's share of the tank's total power, from a trapezoidal mean of the squared waveform. At a 25 ps step that mean runs about 1% high, so a tank whose other tones and harmonics were all 38 dB or more down read only 19.7 dB (handover bench, tt, trial run). The check now takes the strongest one-bin DFT at whole multiples of 1/window within 200 MHz of the interferer, where a steady tone leaks nothing, and reads 101.9 dB on the same run.
