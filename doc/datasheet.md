@@ -63,21 +63,21 @@ The published design was built in a 0.18 um process with on-chip spirals. kaploc
 
 Both plots are drawn by `make plots` (doc/plots/plots.tcl with gnuplot) from the raw files of the cancel and tune benches at tt in the sign-off run that the README's table names. They are from the schematic.
 
-The signed-off rows and their figures at every corner are in the results table of the README, from one whole sign-off run on the schematic. The figures below come from runs of each block alone in test decks that were used while designing and are not kept in the repository, on the schematic at tt unless they name another corner. The trim figures come from the trim bench.
+The signed-off rows and their figures at every corner are in the results table of the README, from one whole sign-off run, with ilo_core extracted and the other blocks on the schematic. The figures below come from the benches named beside them at tt, on the schematic, unless they say otherwise.
 
 | block | figure | value |
 |---|---|---|
-| lna_input | gain from half the source EMF to node A at 1.6 GHz | 16.0 dB |
-| lna_input | worst input match from 1 to 2 GHz | -19.0 dB at tt, -14.3 dB at ss_hot |
-| ilo_injection | transconductance per side | 21.8 mS at 1.82 mA |
-| ilo_core | tank swing per side, locked | about 0.27 V |
-| injection_buffer | phase lead of the gate network at 1.6 GHz | 37 degrees |
-| injection_buffer | gain spread in phase over the 16 codes | 19 degrees (trim bench) |
-| phase_detector | gain and static error in acquisition (11 mV on node A, 30 mV of LO) | 146 mV/rad, -1.5 degrees |
-| phase_detector | theta_lock of the locked input network | 47 degrees at 1.6 GHz |
-| charge_pump | transconductance, acquisition and locked | about 0.3 and 0.09 mA/V |
-| loop_filter | C1, R1, C2 | 20 pF, 4.0 kohm, 2 pF |
-| window_comparator | thresholds at every corner | within 1.2 mV of 0.2, 0.3, 0.7 and 0.8 vdd |
-| bias | output current over corners, far end 0.4 to 1.0 V | within 8% of 50 uA |
+| lna_input | gain from half the source EMF to node A at 1.6 GHz | 17.0 dB (band bench) |
+| lna_input, lna_sum | peaks of the two stages | 1.23 and 1.83 GHz (band bench) |
+| lna_input | worst input match from 1 to 2 GHz | -10.5 dB or better at every corner (band bench) |
+| ilo_injection | transconductance per side | 21.8 mS at 1.82 mA (block runs while designing, not kept) |
+| ilo_core | drawn area, extracted wiring capacitance | 43,680 um2, about 2.5 pF over all nets (`signoff run signoff/ilo_core.toml`) |
+| ilo_core | core with its coils at code 0, vtune 0.7 vdd | 1.854 GHz or more at every corner, extracted (core bench) |
+| injection_buffer | trim range and largest step | 9.07 to 9.29 dB, 0.65 to 0.68 dB over the corners (trim bench) |
+| phase_detector | gain per radian, uncancelled and trimmed residual | 297 and 315 mV/rad (detector bench) |
+| phase_detector | acquisition error, static plus offset | 0.9 degrees, at most 2.3 at any corner (detector bench) |
+| charge_pump | current per radian of tank phase, acquisition and locked | about 122 and 36 uA/rad (detector bench) |
+| loop_filter | C1, R1, C2 | 20 pF, 4.0 kohm, 2 pF (sizes of the schematic) |
+| window_comparator | thresholds at every corner | within 1.2 mV of 0.2, 0.3, 0.7 and 0.8 vdd (block runs while designing, not kept) |
 
-Three figures are known to miss. The trim range is 8.3 to 8.5 dB with steps up to 0.64 dB, against a budget of 9 dB with steps of at most 0.6 dB. The cancel bench gives no figure at ss_cold, ff_cold and ff_hot, because the locked loop does not settle within its window there. The design notes give the causes and the fixes that are planned.
+The trim step misses its 0.6 dB at every corner, and signoff/pending keeps it with its records. The design notes list what else is open, with causes.
