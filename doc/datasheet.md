@@ -38,7 +38,7 @@ The copy must arrive with the interferer's amplitude and phase. The amplitude is
 | block | current at 1.8 V, tt | what sets it |
 |---|---|---|
 | lna_input | 5.4 mA | input match, 16 dB to node A, noise figure |
-| lna_sum | 3.4 mA | 15 mS per side into the summing load |
+| lna_sum | 3.1 mA | 1.55 mA a side into the summing load |
 | ilo_core | 2.0 mA tail | start-up at the highest code, swing about 0.25 V each side |
 | ilo_injection | 3.6 mA | lock range at -35 dBm |
 | injection_buffer | 0.3 to 1.1 mA with the code | copy equal to the main path's interferer current |
@@ -61,7 +61,9 @@ The published design was built in a 0.18 um process with on-chip spirals. kaploc
 
 ![Tuning range of each code at tt](plots/tuning.png)
 
-Both plots are drawn by `make plots` (doc/plots/plots.tcl with gnuplot) from the raw files of the cancel and tune benches at tt in the sign-off run that the README's table names. They are from the schematic.
+![Layout of ilo_core](plots/ilo_core_layout.png)
+
+The first two plots are drawn by `make plots` (doc/plots/plots.tcl with gnuplot) from the raw files of the cancel and tune benches at tt in the sign-off run that the README's table names, with ilo_core extracted and the other blocks on the schematic. The layout picture is drawn by `make layout-plot` (doc/plots/layout.py) from the GDS that layout/ilo_core.tcl writes. The bank's 15 units of each side stand in a row along the top with a dummy at each end, mirrored about the centre, with the coupling MIMs, the pair and the varactors in the middle and the ramp and bias at the sides.
 
 The signed-off rows and their figures at every corner are in the results table of the README, from one whole sign-off run, with ilo_core extracted and the other blocks on the schematic. The figures below come from the benches named beside them at tt, on the schematic, unless they say otherwise.
 
