@@ -18,7 +18,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks suppression and lock time
      - The detector reads node A during acquisition and the ramp and the residual only when sense is high. osc_en ramps the tail through an RC. The loop filter keeps its zero.
      - handover bench at tt (project row ``handover_suppression``)
-     - done at tt (36.6 dB after the handover), extreme corners open
+     - done at tt (29.6 dB after the handover); the extreme corners locked in five of six cases (design notes)
    * - DR-2
      - The acquisition loop is 8 to 100 times weaker than the locked loop, so the search ends on code 8.
      - blocks lock time
@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks lock time and loop margin
      - ilo_injection gives 21.8 mS per side from 3.6 mA, and lna_input gives 16 dB to node A.
      - tune bench, lock range on each side at every corner (project rows ``lock_range_low`` and ``lock_range_high``)
-     - done (22.6 MHz or more on each side at every corner)
+     - done (30.5 MHz or more on each side at every corner)
    * - DR-4
      - A code step after lock breaks the lock that it corrects.
      - blocks lock time
@@ -60,13 +60,13 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - loses margin
      - injection_buffer uses a ratio mirror whose gain follows (19 + code)/(28 - code).
      - trim bench (.ac at 16 codes, project rows ``trim_range`` and ``trim_step``), and the cancel bench's suppression at the chosen code and both neighbours
-     - open (8.3 dB range, 0.64 dB step)
+     - range met (9.07 dB or more), step out of reach (0.65 to 0.68 dB)
    * - DR-9
      - The CPU budget was miscounted.
      - loses margin against 30 minutes
-     - The trim code comes from the complex residual of two locked runs, and each bench sets its minutes.
+     - The trim code comes from one locked run and the buffer's gains, and each bench sets its minutes.
      - CPU times from signoff's logs in the design notes, ``make time-cancel``
-     - open (cancel takes 18.5 to 23.9 CPU-minutes a corner)
+     - done (cancel takes 2.6 to 6.5 CPU-minutes a corner or sample)
    * - DR-10
      - The level stretch row cannot be met at one trim code.
      - stretch only
@@ -84,37 +84,37 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks acquisition at some corners
      - ilo_injection is cascoded. Tank-to-node-A feedthrough is -55.6 dB at 1.6 GHz (block run, tt). The model must carry it.
      - feedthrough bench at every corner (project row ``tank_feedthrough``), model (not built)
-     - done (-56 dB or less at every corner)
+     - done (-55.4 dB or less at every corner)
    * - SR-2
      - The summing load's phase enters the detector's error when it reads the residual, so the locked loop can lose its null.
      - blocks suppression at a weak interferer or a high code
      - The locked input network of the detector adds a phase offset to its 90 degrees (theta_lock) that stands for the copy path from tank to output.
      - cancel bench, and the model (not built)
-     - done at tt (copy within 1.5 degrees at every trim code), open where the cancel bench gives no figure
+     - done (copy within -1.5 to +4.0 degrees of the main path at the chosen code, every corner and sample)
    * - FC-1
      - The varactor's C-V step sat at vtune = vdd - Vth, at the top of the window at 1.98 V, so the locked loop slewed into the flat part at ff_cold.
      - blocks suppression at ff_cold and ff_hot
      - Varactor gates AC-coupled through 42 um MIMs and fed through 21 kohm from half the supply plus the Vgs of a 20-unit replica. The bank was re-centred, and after the extraction the fixed MOS capacitance was reduced.
      - tune bench at every corner (project row ``varactor_centring``, figure ``varactor_offset``), cancel bench at every corner
-     - FC1_STATUS
+     - done (steepest slope 0.007 to 0.026 vdd from mid-window, cancel bench locks at every corner and sample)
    * - FC-2
      - A limiting detector was thought to lose its gain near the null with the desired tones present.
      - blocks suppression at ss_cold, ff_hot and two samples
      - Both signal stages degenerated, linear from the uncancelled interferer to the trimmed residual. The detector bench showed that the first circuit's gain did not collapse either. The remaining slow locked loop is listed as ``locked_loop_settling``.
      - detector bench at every corner (project row ``detector_gain_ratio``), cancel bench at every corner and sample
-     - FC2_STATUS
+     - done (gain ratio 1.00 to 1.13, suppression 22.6 dB or more at every corner and 25.0 dB or more in every sample, one rerun from where the first lock ended at ff_hot)
    * - FC-3
      - The cancel bench took 18.5 to 23.9 CPU-minutes a corner.
      - loses margin against the CI time
      - Trim from one locked run and the buffer's gains from an .ac run of injection_buffer, then one run at the predicted code and at most one more. Neighbours only at the nominal typical run.
      - CPU times in the design notes
-     - FC3_STATUS
+     - done (2.6 to 6.5 CPU-minutes a corner or sample)
    * - FC-4
      - The stability bench loaded the LNA with capacitors.
      - false confidence
      - Both feedback resistors are broken inside the whole macro with every block attached, at aux_en low and high, in differential and common mode.
      - stability bench at every corner (row ``amplifier_stability``)
-     - FC4_STATUS
+     - done (136.9 degrees or more, the differential loop stays below unity gain except at ff_cold)
    * - FC-5
      - A failed operating point passed the benches' log check.
      - possible false pass
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - misses the staggered peaks
      - A 52 nH coil and 270 fF a side at node A peak lna_input near 1.25 GHz, and damped 25 nH coils peak lna_sum near 1.83 GHz.
      - band bench at every corner (project row ``band_flatness``)
-     - FC6_STATUS
+     - done (2.24 to 2.39 dB)
    * - FC-7
      - A design note said that the MIM corner is not simulated.
      - misleads the tank budget
@@ -138,25 +138,25 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - missing evidence for DR-1 and DR-4
      - The tune bench prints ``shift_mhz``, and ``make handover-corners`` runs ss_cold, ss_hot and ff_hot at 1.50 and 1.70 GHz.
      - tune bench at every corner, handover runs in the design notes
-     - FC8_STATUS
+     - done for the evidence: shift -5.7 to -13.4 MHz; the handover locked at five of six extreme cases and failed at ff_hot, 1.50 GHz (listed in signoff/pending)
    * - FC-9
      - Both trim rows can hold only with exactly equal steps.
      - loses a row by arithmetic
      - The mirror law was fitted to the units' gm. The range holds and the step row is out of reach with its best figure.
      - trim bench at every corner, four attempts in doc/records
-     - FC9_STATUS
+     - range met (9.07 to 9.29 dB), step out of reach (0.65 to 0.68 dB)
    * - FC-10
      - The ramp is too fast for the loop, so the handover rests on the lock range.
      - blocks lock at ss_hot
      - The acquisition error is held to 3 degrees by the detector bench, and the lock range is measured with a chirp wide enough for the shift.
      - handover runs at the extreme corners, detector and tune benches, the model's lock-time sweep (not built)
-     - FC10_STATUS
+     - open: acquisition error plus shift stays within half the lock range at every corner, but the handover at ff_hot and 1.50 GHz did not settle; the lock-time sweep comes with the model
    * - FC-11
      - The limiter's delay enters the acquisition error.
      - blocks the handover if lost
      - The degenerated signal stages keep the limiter's loads and pairs, and two 3.2 fF MOS capacitors put back the gate capacitance that the degeneration removes.
      - detector bench at every corner (project row ``detector_acquisition_error``)
-     - FC11_STATUS
+     - done (0.10 to 2.31 degrees at every corner); misses at three crossed corners of the passives (listed in signoff/pending)
    * - FC-12
      - The sense step multiplies the loop gain.
      - blocks the locked crossover
@@ -174,4 +174,4 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - misleads the trim and the mismatch row
      - Every device copied with m carries mult of the same value, and the extraction of ilo_core gives each merged array its mult.
      - cancel bench's ``trim_code`` at each sample
-     - FC14_STATUS
+     - done (trim codes 5 to 8 over the samples, every sample cancels)

@@ -133,13 +133,14 @@ At ff_hot and 1.50 GHz the tank followed the interferer within 2e-5 of its perio
 
 ## CPU time of the benches
 
-Times are the sums of the ngspice run times of each bench instance in the whole `signoff run` of the CI run of commit 97a5573 (clean clone, 8 cores with up to eight runs at once, schematic), taken from the command logs, so they are close to CPU time.
+Times are the sums of the ngspice run times that each bench instance logs, from the CI run of commit de65564 (clean clone, 8 cores with up to eight runs at once, ilo_core extracted), so they are close to CPU time. The deck benches log no run time, and their times are wall times of their run folders in the same run.
 
-| bench | instances | minutes each |
+| bench | instances | CPU-minutes each |
 |---|---|---|
-| cancel | 5 corners and 5 mismatch samples | 18.5 to 23.9 where it completes, 7.4 to 12.5 where it stops early |
-| tune | 5 corners | 13.5 to 14.5 |
-| handover | tt | 12.5 |
-| noise, stability, trim, feedthrough | 5 corners each | under 0.5 |
+| cancel | 5 corners and 5 mismatch samples | 2.6 to 6.5 (tt with its neighbours 5.8, ff_hot with its rerun 5.1) |
+| tune | 5 corners | 7.8 to 8.3 |
+| handover | tt | 5.8 |
+| detector | 5 corners | about 2.5 (wall) |
+| noise, band, stability, trim, feedthrough | 5 corners each | under 1 |
 
-The spec check took 36 minutes of wall time and the whole CI run about 40. cancel is over its budget of 10 CPU-minutes, because each of its four or five locked runs takes about 3 to 4 minutes at a 25 ps step. `make time-cancel` times one cancel run at ss_hot.
+The whole CI run took 19 minutes of wall time and 123 CPU-minutes, including the drawn core's configuration. The first circuit's cancel bench took 18.5 to 23.9 CPU-minutes a corner. A run of the tune bench with Magic's unmerged extraction took 5.4 times its schematic time, before layout/extract.tcl merged the fingers.
