@@ -9,14 +9,8 @@ XMIN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 XMD0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * locked pair, degenerated
-* The linear detector's gain per radian follows its signal, so at the sense step it moves
-* from node A's interferer to the summing output's: the detector bench measures a step of
-* 1.02 to 1.56 over the corners (1.12 at tt), not the 3 to 6 first expected, because the
-* locked network attenuates the output about twice as much as the acquisition network
-* attenuates node A. The locked pair is sized for the first circuit's loop gain near the
-* locked null at tt (pump_residual_ua_per_rad 36 against 33), which is the acquisition
-* tail's increase below divided by 1.3: 6.8 kohm between its sources with 31 uA a side give
-* about 0.17 mA/V with the ramp high (0.09 before).
+* The detector's gain steps up by only 1.02 to 1.56 when sense rises, so the pair keeps
+* about 0.17 mA/V through 6.8 kohm, for 36 uA per radian of locked tank phase at tt.
 XMTL1 cl1t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTL2 cl2t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSL1 cl1 en cl1t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,9 +20,8 @@ XMN2 pb detn cl2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 
 XRdeg cl1 cl2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 
 * acquisition tail, 17 units, about 0.55 mA/V with the locked pair
-* The linear detector gives about 0.26 V/rad at acquisition drive (tt), half of the first
-* circuit's limiting one, so the tail nearly doubles to keep the first circuit's current
-* per radian of tank phase (detector bench: 122 against 120 uA per radian at tt).
+* The linear detector has half the limiting one's acquisition gain, so the tail nearly
+* doubled to keep about 120 uA per radian of tank phase at tt.
 * its reference is stolen by XMR as ramp rises, so Gm falls to the locked pair's
 XMA0 pa0 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA1 pa0 pa0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -33,12 +33,7 @@ XRBAN gan vb vss sky130_fd_pr__res_high_po_0p35 l=99
 
 * locked network from the summing output
 * theta_lock is set by XRLP/XRLN: a longer resistor gives more lag and a larger theta_lock.
-* With the 25 nH summing coils the copy path turned by about 31 degrees, so the network takes
-* that much less lag than the first circuit's (7 um MIM and 5.2 um resistor) at the same
-* attenuation, about 0.3: 25 fF in series and 3.7 kohm put the locked null within -12 to +16
-* degrees of the copy over the corners (detector bench, locked_null_deg). The signal at the
-* gates stays as small as before, which matters in acquisition too: the off locked pair leaks
-* it into the first stage.
+* 25 fF and 3.7 kohm put the locked null within -12 to +16 degrees of the copy over the corners.
 XCLP outp xlp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 XCLN outn xln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 XRLP xlp glp vss sky130_fd_pr__res_high_po_0p35 l=2.7
@@ -63,12 +58,9 @@ XRTN xtn vb vss sky130_fd_pr__res_high_po_0p69 l=1.26
 XCXTP xtp vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCXTN xtn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
-* The signal passes two stages with the limiter's loads, pairs and tail currents, so the
-* poles of both chains are alike and their delays cancel in the product at every corner.
-* The signal stages are degenerated to a gain of about 1.5, so the signal path stays linear
-* from the uncancelled interferer (gain ratio 1.23 with 190 mV at the summing output) down to the
-* trimmed residual with the desired tones present: the detector's gain per radian follows
-* the signal instead of collapsing where the desired tones would capture a limiting path.
+* The signal passes two stages with the limiter's loads, pairs and tail currents, so the delays
+* of both chains cancel in the product. Degenerated to a gain of about 1.5, the stages stay
+* linear from the uncancelled interferer down to the trimmed residual.
 * Keep both chains and their loads alike.
 
 * limiter, first stage
