@@ -91,6 +91,18 @@ The last law was chosen from a fit of the exponent against the units' current, a
 
 **Locked loop in the mismatch samples.** After the detector change the cancel bench locked at tt and ss_cold and in eight of ten samples there (settle 400 ns). Both failures were in the first locked run, at code 8. tt sample 4 crept (vtune falling with a time constant of about 150 ns where the varactor is flat, 3.05 mV over the window) and ss_cold sample 3 rang at about 10 MHz (2.02 mV), so a loop gain that holds over the varactor's slope is still wanted. The cancel bench now settles for 500 ns and starts each later run from the vtune where the previous one locked.
 
+## Layout of ilo_core
+
+**MIM unit pitch.** Magic's capm.11 keeps a MIM 1.34 um from any unrelated metal3, and a neighbouring unit's bottom plate counts as unrelated, so a 12 um pitch failed. The bank units stand w + 3.1 um apart.
+
+**Gate contacts of short devices.** Below 0.26 um the kit's MOS generator puts the gate contacts alternately at the top and the bottom, and each contact's metal1 (0.067 um2) is under the 0.083 um2 minimum area. Both rows are strapped and joined by a side bar.
+
+**Latch-up taps.** Magic's full rules want every n-diffusion within 15 um of a p-tap (LU.2). The centre of the pair failed until a tap strip went in between the pair and the tail.
+
+**Coupling MIMs.** The kit's MIM generator stops at 30 um, so each 42 um coupling MIM is drawn as 2 x 2 units of 21 um.
+
+**Dummies.** The bank's dummy units at both ends of each row are MIMs only, without dummy switches.
+
 ## Crossed corners
 
 The locked corners move process, supply, temperature and the passives together. `make crossed` (benches/crossed.sh) runs each block's shortest bench at the crossings that the ranges allow and the locked corners do not hold: fast silicon at 105 C and 1.62 V (ff_hot_low_vdd), slow silicon with the passives low at -40 C and 105 C (ss_cold_rc_low, ss_hot_rc_low), and fast silicon with the passives high at both temperatures (ff_cold_rc_high, ff_hot_rc_high). Slow silicon at -40 C and 1.62 V is the locked corner ss_cold. The first run of it (noise, band, stability, trim, feedthrough and tune, with ilo_core still a schematic) gave:
