@@ -30,34 +30,34 @@ rf_inp/n --->| lna_input |---+--->| lna_sum |-------+---------------------> out_
 
 ## Results
 
-All figures below come from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit 36792ce (2026-12-20, empty HOME, `37 passed, 0 failed`). ilo_core is simulated as extracted from its drawn layout (parasitic capacitance, parallel fingers merged), and every other block is on its schematic with estimated wire loads, so signoff prints these rows as met "on the schematic". No figure is from the model, which is not built yet. The mismatch run has five fixed-seed samples at tt.
+All figures below come from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit 36792ce (2026-12-20, empty HOME, `37 passed, 0 failed`). In the benches of the whole macro, ilo_core is simulated as extracted from its drawn layout (parasitic capacitance, parallel fingers merged) and every other block is on its schematic with estimated wire loads, so signoff prints these rows as met "on the schematic". The block benches (feedthrough, detector, trim) hold no oscillator core and are schematic only. The source column says which. No figure is from the model, which is not built yet. The mismatch run has five fixed-seed samples at tt.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| suppression, -35 dBm at 1.60 GHz, at the trim code | at least 12 dB | 30.1 dB (code 7) | 31.8 dB (code 6) | 27.6 dB (code 7) | 33.0 dB (code 7) | 22.6 dB (code 8) | met |
-| suppression, mismatch samples 1 to 5 at tt | at least 12 dB | 37.6, 25.0, 28.2, 29.8, 27.5 dB (codes 7, 8, 8, 5, 6) | | | | | met |
-| gain at 1.3 GHz, loop locked | at least 10 dB | 23.2 dB | 24.7 dB | 22.9 dB | 23.6 dB | 20.9 dB | met |
-| gain at 1.9 GHz, loop locked | at least 10 dB | 22.7 dB | 23.9 dB | 22.0 dB | 23.2 dB | 20.6 dB | met |
-| noise figure at 1.3 GHz | at most 7 dB | 4.12 dB | 3.27 dB | 5.11 dB | 3.20 dB | 5.34 dB | met |
-| power, locked and cancelling | at most 40 mW (tt) | 31.8 mW | | | | | met |
-| lowest tuning frequency (extracted core) | at most 1.45 GHz | 1.363 GHz | 1.307 GHz | 1.308 GHz | 1.422 GHz | 1.421 GHz | met |
-| highest tuning frequency (extracted core) | at least 1.75 GHz | 1.844 GHz | 1.804 GHz | 1.795 GHz | 1.895 GHz | 1.880 GHz | met |
-| overlap of adjacent codes (extracted core) | at least 10 MHz | 29.2 MHz | 25.8 MHz | 20.1 MHz | 37.8 MHz | 32.3 MHz | met |
-| oscillator start-up (extracted core) | at most 200 ns | 118.8 ns | 133.6 ns | 183.7 ns | 87.6 ns | 108.6 ns | met |
-| LNA feedback phase margin, worst loop | at least 45 deg | 146.7 deg | 136.9 deg | 148.2 deg | 144.4 deg | 149.4 deg | met |
-| handover suppression (own row, tt) | at least 12 dB | 29.6 dB | | | | | met |
-| other tones in the tank after handover (own row, tt) | at least 30 dB down | 72.3 dB | | | | | met |
-| lock range below, -35 dBm (own row) | at least 10 MHz | 50.7 MHz | 59.7 MHz | 51.6 MHz | 57.2 MHz | 40.4 MHz | met |
-| lock range above, -35 dBm (own row) | at least 10 MHz | 40.1 MHz | 43.7 MHz | 35.9 MHz | 46.1 MHz | 30.5 MHz | met |
-| tank to node A feedthrough (own row) | at most -40 dB | -58.9 dB | -61.7 dB | -61.5 dB | -58.0 dB | -55.4 dB | met |
-| varactor's steepest slope from mid-window (own row) | at most 0.1 vdd | 0.018 | 0.007 | 0.010 | 0.024 | 0.026 | met |
-| main-path flatness, 1.0 to 2.0 GHz (own row) | at most 3 dB | 2.39 dB | 2.37 dB | 2.35 dB | 2.24 dB | 2.31 dB | met |
-| detector gain ratio, uncancelled to residual (own row) | at most 2 | 1.06 | 1.13 | 1.03 | 1.05 | 1.00 | met |
-| detector acquisition error (own row) | at most 3 deg | 0.91 deg | 2.31 deg | 2.28 deg | 0.86 deg | 0.10 deg | met |
-| trim range of injection_buffer (own row) | at least 9 dB | 9.10 dB | 9.07 dB | 9.10 dB | 9.24 dB | 9.29 dB | met |
-| largest trim step (own row) | at most 0.6 dB | 0.655 dB | 0.651 dB | 0.675 dB | 0.673 dB | 0.663 dB | out of reach |
-| lock time, model agreement, loop phase margin | model rows | | | | | | not built |
-| logic bench, reset, slack, violations | logic and flow rows | | | | | | not built |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|---|
+| suppression, -35 dBm at 1.60 GHz, at the trim code | at least 12 dB | 30.1 dB (code 7) | 31.8 dB (code 6) | 27.6 dB (code 7) | 33.0 dB (code 7) | 22.6 dB (code 8) | schematic, ilo_core extracted | met |
+| suppression, mismatch samples 1 to 5 at tt | at least 12 dB | 37.6, 25.0, 28.2, 29.8, 27.5 dB (codes 7, 8, 8, 5, 6) | | | | | schematic, ilo_core extracted | met |
+| gain at 1.3 GHz, loop locked | at least 10 dB | 23.2 dB | 24.7 dB | 22.9 dB | 23.6 dB | 20.9 dB | schematic, ilo_core extracted | met |
+| gain at 1.9 GHz, loop locked | at least 10 dB | 22.7 dB | 23.9 dB | 22.0 dB | 23.2 dB | 20.6 dB | schematic, ilo_core extracted | met |
+| noise figure at 1.3 GHz | at most 7 dB | 4.12 dB | 3.27 dB | 5.11 dB | 3.20 dB | 5.34 dB | schematic, ilo_core extracted | met |
+| power, locked and cancelling | at most 40 mW (tt) | 31.8 mW | | | | | schematic, ilo_core extracted | met |
+| lowest tuning frequency (extracted core) | at most 1.45 GHz | 1.363 GHz | 1.307 GHz | 1.308 GHz | 1.422 GHz | 1.421 GHz | schematic, ilo_core extracted | met |
+| highest tuning frequency (extracted core) | at least 1.75 GHz | 1.844 GHz | 1.804 GHz | 1.795 GHz | 1.895 GHz | 1.880 GHz | schematic, ilo_core extracted | met |
+| overlap of adjacent codes (extracted core) | at least 10 MHz | 29.2 MHz | 25.8 MHz | 20.1 MHz | 37.8 MHz | 32.3 MHz | schematic, ilo_core extracted | met |
+| oscillator start-up (extracted core) | at most 200 ns | 118.8 ns | 133.6 ns | 183.7 ns | 87.6 ns | 108.6 ns | schematic, ilo_core extracted | met |
+| LNA feedback phase margin, worst loop | at least 45 deg | 146.7 deg | 136.9 deg | 148.2 deg | 144.4 deg | 149.4 deg | schematic, ilo_core extracted | met |
+| handover suppression (own row, tt) | at least 12 dB | 29.6 dB | | | | | schematic, ilo_core extracted | met |
+| other tones in the tank after handover (own row, tt) | at least 30 dB down | 72.3 dB | | | | | schematic, ilo_core extracted | met |
+| lock range below, -35 dBm (own row) | at least 10 MHz | 50.7 MHz | 59.7 MHz | 51.6 MHz | 57.2 MHz | 40.4 MHz | schematic, ilo_core extracted | met |
+| lock range above, -35 dBm (own row) | at least 10 MHz | 40.1 MHz | 43.7 MHz | 35.9 MHz | 46.1 MHz | 30.5 MHz | schematic, ilo_core extracted | met |
+| tank to node A feedthrough (own row) | at most -40 dB | -58.9 dB | -61.7 dB | -61.5 dB | -58.0 dB | -55.4 dB | schematic (LNA and ilo_injection) | met |
+| varactor's steepest slope from mid-window (own row) | at most 0.1 vdd | 0.018 | 0.007 | 0.010 | 0.024 | 0.026 | schematic, ilo_core extracted | met |
+| main-path flatness, 1.0 to 2.0 GHz (own row) | at most 3 dB | 2.39 dB | 2.37 dB | 2.35 dB | 2.24 dB | 2.31 dB | schematic, ilo_core extracted | met |
+| detector gain ratio, uncancelled to residual (own row) | at most 2 | 1.06 | 1.13 | 1.03 | 1.05 | 1.00 | schematic (detector bench) | met |
+| detector acquisition error (own row) | at most 3 deg | 0.91 deg | 2.31 deg | 2.28 deg | 0.86 deg | 0.10 deg | schematic (detector bench) | met |
+| trim range of injection_buffer (own row) | at least 9 dB | 9.10 dB | 9.07 dB | 9.10 dB | 9.24 dB | 9.29 dB | schematic (injection_buffer) | met |
+| largest trim step (own row) | at most 0.6 dB | 0.655 dB | 0.651 dB | 0.675 dB | 0.673 dB | 0.663 dB | schematic (injection_buffer) | out of reach |
+| lock time, model agreement, loop phase margin | model rows | | | | | | model | not built |
+| logic bench, reset, slack, violations | logic and flow rows | | | | | | RTL and routed logic | not built |
 
 The drawn core alone (`signoff run signoff/ilo_core.toml`, same CI run) ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and its core bench at 1.854 GHz or more at every corner against 1.75 GHz. The planted faults of both configurations were caught. The tune bench also prints the shift from acquisition to lock, -5.7 to -13.4 MHz, and the cancel bench the copy's phase against the main path at the chosen code, -1.5 to +4.0 degrees over the corners and samples. The verdict of the macro's run is SIGNOFF OPEN: every open item is listed with its reason in signoff/pending, which the test command prints. The trim step is unmet at every corner and stands out of reach with four recorded attempts in doc/records.
 

@@ -103,6 +103,16 @@ The last law was chosen from a fit of the exponent against the units' current, a
 
 **Dummies.** The bank's dummy units at both ends of each row are MIMs only, without dummy switches.
 
+## Benches and sign-off
+
+**The buffer's steps in place differ from the block's.** With vtune held at the same point, the copy in the whole macro stepped 0.76 dB and -2.7 degrees per code, where the .ac run of injection_buffer alone gives 0.58 dB and +1.2 degrees (hand runs from the cancel bench's decks, tt, codes 7 to 9). In the closed loop the neighbours of the chosen code lost far more than a step predicts (13.2 and 17.6 dB against 36.2 dB at the chosen code, cancel bench, tt), because an amplitude error turns into a phase error through the detector's static error in lock. The cancel bench therefore predicts the code again from the run at the first predicted code, and keeps the code with the most measured suppression.
+
+**Creeping first lock at ff_hot.** The first locked run starts from the free-running preset, which lies up to 0.12 V from where the loop locks, and at ff_hot vtune still moved 2.58 mV over the window after 500 ns (cancel bench, ff_hot, run `locked_8`). The bench now reruns such a run once from the vtune where it ended, when the tank already follows the interferer, and each later run starts where the previous one locked. The rerun settled to 0.21 mV (run `relocked_8`).
+
+**ngspice ran on two threads.** The Tcl benches ran ngspice from the project's root, where no .spiceinit sets num_threads, and a locked run used about two cores (hand timing of run `locked_10`, 55 s of wall time and 106 s of CPU). top::setup now writes a .spiceinit with num_threads=1 into each run folder and runs ngspice there.
+
+**Stretch rows cannot be pending.** The model's two stretch rows stood in signoff/pending, and signoff refused them because a stretch row gates nothing (CI run of commit 83eeb76). They are now listed under a project key. The trim step's out_of_reach names record files (doc/records), not text.
+
 ## Crossed corners
 
 The locked corners move process, supply, temperature and the passives together. `make crossed` (benches/crossed.sh) runs each block's shortest bench at the crossings that the ranges allow and the locked corners do not hold: fast silicon at 105 C and 1.62 V (ff_hot_low_vdd), slow silicon with the passives low at -40 C and 105 C (ss_cold_rc_low, ss_hot_rc_low), and fast silicon with the passives high at both temperatures (ff_cold_rc_high, ff_hot_rc_high). Slow silicon at -40 C and 1.62 V is the locked corner ss_cold. The first run of it (noise, band, stability, trim, feedthrough and tune, with ilo_core still a schematic) gave:
