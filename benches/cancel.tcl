@@ -14,6 +14,7 @@ set referenceSettle 50e-9
 set referenceWindow 100e-9
 set step 25e-12
 set firstTrim 8
+set periodTolerance 1e-4
 
 top::setup
 set vdd $top::vdd
@@ -43,7 +44,7 @@ puts "buffer gains (dB): [join [lmap gain $gains {format %.2f [figures::db [tone
 
 # Run locked at one gain code and check the lock before any DFT
 proc locked_run {gain} {
-    global code vtune tones settle window step saves interferer main results
+    global code vtune tones settle window step saves interferer main results periodTolerance
     if {[dict exists $results $gain]} {
         return [dict get $results $gain]
     }
@@ -57,9 +58,9 @@ proc locked_run {gain} {
             tones $tones stop $stop step $step save $saves ic [preset::initial $vtune]]]
         set time [raw::vector $plot time]
         set tank [top::differential $plot xk.tankp xk.tankn]
-        set check [tone::lock_check $time $tank [raw::vector $plot v(vtune)] $interferer $start $stop]
+        set check [tone::lock_check $time $tank [raw::vector $plot v(vtune)] $interferer $start $stop $periodTolerance]
         puts [format "%s: period error %.2e, vtune span %.2f mV" $name [dict get $check period_error] [expr {1e3 * [dict get $check vtune_span]}]]
-        if {[dict get $check locked] || [dict get $check period_error] > 1e-4} {
+        if {[dict get $check locked] || [dict get $check period_error] > $periodTolerance} {
             break
         }
         set vtune [tone::mean {*}[tone::window $time [raw::vector $plot v(vtune)] [expr {$stop - 20e-9}] $stop]]

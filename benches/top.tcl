@@ -49,7 +49,6 @@ proc top::mismatch {} {
 
 # Complex gain of injection_buffer at each of its 16 codes, from one .ac run of the block
 proc top::buffer_gains {} {
-    variable folder
     variable header
     variable netlist
     set deck "* injection_buffer gain at every code\n"
@@ -69,7 +68,7 @@ proc top::buffer_gains {} {
     append deck "Vsensep outp loadp 0\nVsensen outn loadn 0\n"
     append deck "XLoadp vdd loadp coil l=3n q=10\nXLoadn vdd loadn coil l=3n q=10\n"
     append deck "Csump loadp 0 1.75p\nCsumn loadn 0 1.75p\nCmixp loadp 0 250f\nCmixn loadn 0 250f\nRmix loadp loadn 2k\n"
-    append deck ".control\nset num_threads=1\n"
+    append deck ".control\n"
     for {set code 0} {$code < 16} {incr code} {
         foreach bit {0 1 2 3} {
             append deck "alter vg$bit dc = [expr {($code >> $bit) & 1 ? $top::vdd : 0}]\n"
@@ -81,16 +80,7 @@ proc top::buffer_gains {} {
     }
     append deck ".endc\n.end\n"
 
-    set path [file join $folder buffer_gains.sp]
-    set log [file join $folder buffer_gains.log]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-    puts "running buffer_gains"
-    if {[catch {exec ngspice -b $path >& $log} message]} {
-        error "ngspice failed on buffer_gains ($message); see $log"
-    }
-    top::check_log $log
+    set log [top::simulate buffer_gains $deck]
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -225,21 +215,8 @@ proc top::run {name settings} {
     append deck ".options method=trap\n"
     append deck ".tran [dict get $settings step] [dict get $settings stop] 0 [dict get $settings step]\n.end\n"
 
-    set path [file join $folder $name.sp]
     set raw [file join $folder $name.raw]
-    set log [file join $folder $name.log]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-    file delete $raw
-
-    puts "running $name"
-    set started [clock milliseconds]
-    if {[catch {exec ngspice -b -r $raw $path >& $log} message]} {
-        error "ngspice failed on $name ($message); see $log"
-    }
-    top::check_log $log
-    puts [format "  %s took %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    top::simulate $name $deck $raw
     return [raw::plot [raw::read_file $raw] tran]
 }
 
@@ -250,25 +227,15 @@ proc top::tank_sweep {name bank levels first last points} {
     set settings [dict create bank $bank gain 0 aux_en 1 osc_en 0 sense 0 preset 0 ac_source 1 vtune_dc [lindex $levels 0]]
     set deck [top::deck $name $settings]
     set raw [file join $folder $name.raw]
-    append deck ".control\nset num_threads=1\nset appendwrite\n"
+    append deck ".control\nset appendwrite\n"
     foreach level $levels {
         append deck "alter vhold dc = $level\n"
         append deck "ac lin $points $first $last\n"
         append deck "write $raw v(xk.tankp) v(xk.tankn) v(xk.ap) v(xk.an)\n"
     }
     append deck ".endc\n.end\n"
-
-    set path [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
     file delete $raw
-    puts "running $name"
-    if {[catch {exec ngspice -b $path >& $log} message]} {
-        error "ngspice failed on $name ($message); see $log"
-    }
-    top::check_log $log
+    top::simulate $name $deck
 
     set plots [lmap plot [raw::read_file $raw] {
         if {![string match -nocase "ac*" [dict get $plot plotname]]} continue
@@ -292,9 +259,30 @@ proc top::tank_sweep {name bank levels first last points} {
     return [list $frequencies $ratios]
 }
 
-# Refuse a log that reports an error or a failed operating point
-proc top::check_log {log} {
+# Write one deck, run ngspice on it and check its log
+#   raw: the file that the deck's analyses write, deleted first, or empty for a deck that writes its own
+proc top::simulate {name deck {raw ""}} {
+    variable folder
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    set command [list ngspice -b]
+    if {$raw ne ""} {
+        file delete $raw
+        lappend command -r $raw
+    }
+    lappend command $path
+
+    puts "running $name"
+    set started [clock milliseconds]
+    if {[catch {exec {*}$command >& $log} message]} {
+        error "ngspice failed on $name ($message); see $log"
+    }
     log::check $log
+    puts [format "  %s took %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $log
 }
 
 # Differential waveform of two saved nodes

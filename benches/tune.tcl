@@ -93,7 +93,7 @@ for {set attempt 0} {$attempt < 3} {incr attempt} {
     if {$acquisition ne "" && abs($acquisition / $vdd - 0.5) <= 0.2} {
         break
     }
-    set code [expr {[lindex $resonances 6] > 1.6e9 ? $code + 1 : $code - 1}]
+    set code [expr {[lindex $resonances [expr {[llength $shares] / 2}]] > 1.6e9 ? $code + 1 : $code - 1}]
 }
 if {$acquisition eq ""} {
     error "the acquisition tank of code $code does not reach 1.60 GHz between [lindex $shares 0] and [lindex $shares end] of vdd"
