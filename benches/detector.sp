@@ -7,31 +7,10 @@
 .include ../spice/phase_detector.spice
 .include ../spice/charge_pump.spice
 
-* The detector sits between the real blocks of its three nets, as in spice/kaplock.spice (keep the
-* coils, wire loads and mixer load here in step with it):
-* node A is driven by lna_input from the RF source and loaded by lna_sum, ilo_injection and the wire;
-* the summing output carries lna_sum (so the main path's interferer and desired tones), its coils,
-* injection_buffer's outputs and the mixer load; detp/detn are loaded by charge_pump, whose vtune is
-* held at mid-supply and read for its current. The tank is stood in for by its loss at resonance,
-* 170 ohm per side to vdd (the core with its coils and bank reads about 340 ohm differential at its
-* peak at tt), driven by a Norton current at 1.60 GHz: at resonance the tank's reactances cancel, so
-* this is the impedance that the LO port sees.
-*
-* Figures (name = value):
-*   gain_uncancelled_mv_per_rad  lock (sense high), the main path's whole interferer at the output, the
-*                                desired tones present: slope of detp - detn against the tank's phase
-*                                at the detector's null, from three phases 1 degree apart
-*   gain_residual_mv_per_rad     the same with the residual M (1 - a e^(j phi)), |1 - a| = 0.02: the copy,
-*                                a Norton current of a times the measured interferer that turns with the
-*                                tank through the copy path's phase, is added at the output
-*   gain_ratio                   the larger of the two over the smaller
-*   acquisition_error_deg        acquisition (sense low, node A from the RF source): |static error| plus
-*                                |offset over the gain|, in degrees of tank phase, against the phase that
-*                                the loop needs, the tank at resonance (see the reference below)
-* and, for the loop: the gain at acquisition drive, the sense step (locked over acquisition gain), the
-* pump's output current per radian in each case, the locked null against the copy's phase, and the
-* levels of node A, of the output's tones and of the tank.
-*
+* The detector sits between the real blocks of its nets, as in spice/kaplock.spice, so keep
+* the coils, wire loads and mixer load here in step with it. The tank is stood in for by its
+* loss at resonance, 170 ohm per side to vdd, driven by a Norton current at 1.60 GHz.
+
 * Reference of the acquisition error. The loop must null the detector where the tank is at resonance
 * with the interferer. There the tank's impedance is real, so its voltage is in phase with the Norton
 * current that ilo_injection drives into it. The bench reads that current (ilo_injection's outputs
