@@ -30,7 +30,7 @@ rf_inp/n --->| lna_input |---+--->| lna_sum |-------+---------------------> out_
 
 ## Results
 
-All figures below come from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit 36792ce (2026-12-20, empty HOME, `37 passed, 0 failed`). In the benches of the whole macro, ilo_core is simulated as extracted from its drawn layout (parasitic capacitance, parallel fingers merged) and every other block is on its schematic with estimated wire loads, so signoff prints these rows as met "on the schematic". The block benches (feedthrough, detector, trim) hold no oscillator core and are schematic only. The source column says which. No figure is from the model, which is not built yet. The mismatch run has five fixed-seed samples at tt.
+All figures below come from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit f6ae018 (2026-12-20, empty HOME, `37 passed, 0 failed`). The start-up figures move by up to 3 ns from one run to the next, because each starts from a small kick and the step control differs, and every other figure repeated exactly in the runs of commits de65564 and 36792ce. In the benches of the whole macro, ilo_core is simulated as extracted from its drawn layout (parasitic capacitance, parallel fingers merged) and every other block is on its schematic with estimated wire loads, so signoff prints these rows as met "on the schematic". The block benches (feedthrough, detector, trim) hold no oscillator core and are schematic only. The source column says which. No figure is from the model, which is not built yet. The mismatch run has five fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ All figures below come from one run, `signoff run` on both configurations inside
 | lowest tuning frequency (extracted core) | at most 1.45 GHz | 1.363 GHz | 1.307 GHz | 1.308 GHz | 1.422 GHz | 1.421 GHz | schematic, ilo_core extracted | met |
 | highest tuning frequency (extracted core) | at least 1.75 GHz | 1.844 GHz | 1.804 GHz | 1.795 GHz | 1.895 GHz | 1.880 GHz | schematic, ilo_core extracted | met |
 | overlap of adjacent codes (extracted core) | at least 10 MHz | 29.2 MHz | 25.8 MHz | 20.1 MHz | 37.8 MHz | 32.3 MHz | schematic, ilo_core extracted | met |
-| oscillator start-up (extracted core) | at most 200 ns | 118.8 ns | 133.6 ns | 183.7 ns | 87.6 ns | 108.6 ns | schematic, ilo_core extracted | met |
+| oscillator start-up (extracted core) | at most 200 ns | 118.8 ns | 134.3 ns | 186.7 ns | 88.2 ns | 108.6 ns | schematic, ilo_core extracted | met |
 | LNA feedback phase margin, worst loop | at least 45 deg | 146.7 deg | 136.9 deg | 148.2 deg | 144.4 deg | 149.4 deg | schematic, ilo_core extracted | met |
 | handover suppression (own row, tt) | at least 12 dB | 29.6 dB | | | | | schematic, ilo_core extracted | met |
 | other tones in the tank after handover (own row, tt) | at least 30 dB down | 72.3 dB | | | | | schematic, ilo_core extracted | met |
