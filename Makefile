@@ -3,7 +3,7 @@
 CORNER ?= tt
 SIGNOFF = signoff
 
-.PHONY: cancel test measure-tests bench time-cancel handover-corners crossed plots layout layout-plot clean
+.PHONY: cancel test measure-tests bench time-cancel handover-corners crossed plots layout layout-plot model rtl model-sweep model-defaults flow flow-tests clean
 
 # Cancellation at one corner, typical by default
 cancel: layout
@@ -17,7 +17,7 @@ measure-tests:
 	tclsh tests/measure_tests.tcl
 
 # One bench at one corner, e.g. make bench BENCH=tune CORNER=ss_hot
-bench: layout
+bench: layout model rtl
 	$(SIGNOFF) sim signoff/kaplock.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)_$(CORNER)
 
 # CPU time of one cancel run at ss_hot
@@ -40,6 +40,37 @@ handover-corners: layout
 # Each block's shortest bench at the crossed corners, recorded in doc/design_notes.md
 crossed: layout
 	benches/crossed.sh | tee build/crossed.log
+
+# System model from its Verilog-A source
+model:
+	mkdir -p build/model
+	openvaf model/kaplock.va -o build/model/kaplock.osdi
+
+# band_select for d_cosim, and its reset test
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/band_select_cosim.vvp rtl/band_select.sv tb/band_select_cosim.sv
+	iverilog -g2012 -o build/rtl/band_select_reset.vvp rtl/band_select.sv tb/band_select_reset_tb.sv
+
+# Model bench with a finer sweep of interferer frequency and level, recorded in the datasheet
+model-sweep: layout model rtl
+	KAPLOCK_MODEL_SWEEP=long $(SIGNOFF) sim signoff/kaplock.toml model --corner $(CORNER) --samples 0 \
+	    --out build/model_sweep/$(CORNER) | tee build/model_sweep_$(CORNER).log
+
+# Model defaults from the model bench's fit at typical
+model-defaults: layout model rtl
+	$(SIGNOFF) sim signoff/kaplock.toml model --corner tt --samples 0 --out build/model_defaults
+	tclsh model/defaults.tcl build/model_defaults/spec/model/tt/fit.txt
+	$(MAKE) model
+
+# band_select through the stock flow, with its CPU time
+flow:
+	mkdir -p build/flow
+	/usr/bin/time -v -o build/flow/time.log tclsh flow/flow.tcl
+	grep -E 'User time|System time|Elapsed' build/flow/time.log
+
+flow-tests:
+	tclsh tests/flow_tests.tcl
 
 # Datasheet plots from the last signoff run (needs gnuplot)
 plots:

@@ -2,8 +2,8 @@
 .subckt loop_filter vtune preset vdd vss
 
 * main capacitor and zero
-* 4.0 kohm with 20 pF puts the zero near 2 MHz, at the locked crossover
-* 8 kohm and more rang in lock, because the flat loop gain above the zero exceeded one
+* 4.0 kohm with 20 pF puts the zero near 2 MHz, below the locked crossover
+* More resistance lifts the flat loop gain above the zero and the loop rings in lock
 XR1 vtune c1 vss sky130_fd_pr__res_high_po_0p35 l=3.3
 XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 

@@ -282,6 +282,84 @@ check log_missing {
     expect_error "a missing log" {log::check [file join $work none.log]} "*missing*"
 }
 
+# System model measurements
+source [file join $root benches top.tcl]
+source [file join $root benches system.tcl]
+set top::vdd 1.8
+
+proc ramp_times {stop step} {
+    set times {}
+    for {set i 0} {$i * $step <= $stop + 1e-15} {incr i} {
+        lappend times [expr {$i * $step}]
+    }
+    return $times
+}
+check settling_known_answer {
+    # 30 dB approached with a 0.5 us time constant reaches within 1 dB after 0.5 us * ln 30 = 1.70 us
+    set times [ramp_times 6e-6 2e-9]
+    set values [lmap t $times {expr {30 * (1 - exp(-$t / 0.5e-6))}}]
+    lassign [system::settling $times $values 0] settle final settled
+    expect_near "settling time (us)" [expr {$settle * 1e6}] 1.70 0.01
+    expect_near "final value" $final 30 0.01
+    expect_near "settled" $settled 1 0
+}
+check settling_from_a_later_start {
+    set times [ramp_times 6e-6 2e-9]
+    set values [lmap t $times {expr {$t < 1e-6 ? 0 : 20 * (1 - exp(-($t - 1e-6) / 0.25e-6))}}]
+    lassign [system::settling $times $values 1e-6] settle
+    expect_near "settling time from 1 us (us)" [expr {$settle * 1e6}] [expr {0.25 * log(20)}] 0.01
+}
+check settling_not_settled {
+    set times [ramp_times 6e-6 2e-9]
+    set values [lmap t $times {expr {10 * sin(6.283e6 * $t)}}]
+    lassign [system::settling $times $values 0] settle final settled
+    expect_near "settled flag of a ringing run" $settled 0 0
+}
+check settling_garbled {
+    expect_error "a value that is not a number" {system::settling {0 1e-6 2e-6 3e-6} {1 2 nan? 4} 0 1e-6} "*not a number*"
+    expect_error "unequal waveforms" {system::settling {0 1e-6} {1} 0} "*equal length*"
+}
+check retries_count_falls_after_the_first_rise {
+    expect_near "retries" [system::retries {0 1.8 0 0 1.8 1.8 0 1.8 0 1.8}] 3 0
+    expect_near "retries from a high start" [system::retries {1.8 0 1.8 0}] 1 0
+    expect_near "retries with no rise" [system::retries {0 0 0}] 0 0
+}
+check worst_in_both_orders {
+    expect_near "worst first" [lindex [system::worst {{a 3.5} {b 1.2}}] 1] 3.5 0
+    expect_near "worst last" [lindex [system::worst {{b 1.2} {a 3.5}}] 1] 3.5 0
+    expect_error "a garbled entry" {system::worst {{a 3.5} {b}}} "*not a label*"
+    expect_error "no entries" {system::worst {}} "*no entries*"
+}
+check margin_known_answer {
+    # K/s with a pole at K: crossover at 0.786 K, margin 90 - atan(0.786) = 51.8 degrees
+    set pi [expr {acos(-1)}]
+    set frequencies {}
+    set ratios {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set f [expr {1e4 * pow(10, $i / 40.0)}]
+        set w [expr {2 * $pi * $f}]
+        set k [expr {2 * $pi * 1e6}]
+        # K/(jw (1 + jw/K)) = K / (-w^2/K + jw)
+        set real [expr {-$w * $w / $k}]
+        set imaginary $w
+        set d [expr {$real * $real + $imaginary * $imaginary}]
+        lappend frequencies $f
+        lappend ratios [list [expr {$k * $real / $d}] [expr {-$k * $imaginary / $d}]]
+    }
+    lassign [system::margin $frequencies $ratios] crossover margin
+    expect_near "crossover (MHz)" [expr {$crossover / 1e6}] 0.786 0.005
+    expect_near "phase margin" $margin 51.8 0.3
+    # the same loop with its sign swapped has no margin left
+    set inverted [lmap ratio $ratios {list [expr {-[lindex $ratio 0]}] [expr {-[lindex $ratio 1]}]}]
+    lassign [system::margin $frequencies $inverted] - wrong
+    if {abs($wrong - 51.8) < 10} {
+        error "an inverted loop kept its margin ($wrong degrees)"
+    }
+}
+check margin_garbled {
+    expect_error "unequal lists" {system::margin {1 2 3} {{1 0} {0.5 0}}} "*equal lists*"
+}
+
 if {[llength $misses]} {
     puts "listed misses: [join $misses {, }]"
 }

@@ -147,6 +147,31 @@ The detector bench at the same crossings (after the linear detector went in) gav
 
 At ff_hot and 1.50 GHz the tank followed the interferer within 2e-5 of its period, but vtune was still falling 11.9 mV over the last 200 ns of the 1.7 us run, from 0.82 V at the sense step to 0.71 V at the end. The locked loop is slow there, as in the first locked run of the cancel bench at ff_hot, so the bench refused the run. signoff/pending lists it. The suppression at 1.70 GHz is lower because the main path's gain, and so the right trim code, differs from 1.60 GHz.
 
+## System model and band search
+
+The system model (model/kaplock.va) and its bench (benches/model.tcl) were built against the transistor benches. Unless a note names another run, its figures come from `signoff sim` runs of the model bench, each fitting the model at its corner from block runs with ilo_core extracted.
+
+**The model's vtune ran to -16 V.** The first model's pump was an ideal current source, so with preset still low at the operating point vtune floated to millions of volts, and the search stepped to code 15 at every corner. The pump's output now leaves saturation within about 0.15 V of either rail, as the charge pump's mirrors do.
+
+**A loop-gain run read a crossover 50 times too low.** The first break of the loop held vtune's operating point through 1 Gohm, so the pump's small offset put vtune at a rail, where the compliance removes the pump's gain. A 1 kH coil now holds vtune at the operating point, and the acquisition crossover read 2.0 MHz instead of 0.04 MHz.
+
+**The locked loop crept for microseconds where the varactor is flat.** With the first circuit's pump, the worst lock time at tt was 5.9 us. At 1.570 GHz the search left code 8 with vtune near 0.6 vdd, and in lock vtune crept from 1.17 to 1.30 V over 4 us, where the large-swing varactor slope is 15% of its peak and the locked crossover falls below 0.2 MHz. The pump's locked pair was raised from 10 to 15 units with less degeneration, which lifts the locked transconductance 1.4 times.
+
+**The pump's output mirrors were the loop's slowest pole.** Raising the locked transconductance 2.2 times made the transistor loop ring at 16 MHz at tt (vtune kept a 1.5 mV ripple after 700 ns, so the lock check refused the run) and at 3.3 MHz at ss_cold (cancel bench, ss_cold, 19 mV of ripple). The pump's mirrors of L = 6 um put its 45 degree lag at 5.7 MHz. Mirrors of L = 3 um move 10 MHz to 18 degrees of lag, at the cost of 1.7 uA of output offset 0.2 vdd from mid-window. The model's pole now comes from the pump's own lag in lock rather than from the detector's load alone, and with the 2.2 times gain it read 27.8 degrees of margin at ss_cold, as the transistors showed. The 1.4 times gain gives 49 degrees there.
+
+**Placing the search window lower cost retries at the other end.** A search window of 0.2 to 0.6 vdd, tried because vtune rises from acquisition to lock, made the worst lock time 4.67 us at tt and 4.55 us at ff_hot, with retries on flag_lo at the low end of the band. The window stays at 0.3 to 0.7 vdd.
+
+**A shorter search dwell lost ff_hot.** With a dwell of 20 cycles, 1.680 GHz at ff_hot took three retries and a new search and had not settled after 5.9 us, because the acquisition loop crosses over at 0.5 MHz there. The dwell stays at 25 cycles. A flag after lock now needs 8 cycles instead of 10, which brings the worst lock time at tt from 4.02 to 3.98 us.
+
+**The model's tank stood still when the tail turned on.** With the tail on, the small-signal tank sits 40 to 44 MHz below the tail-off tank (1.558 against 1.602 GHz at tt), from the pair's capacitance. The model now shifts its small-swing centre with the tail's share (p_tail).
+
+**The detector bench's acquisition reference sits 6 degrees from the macro's own.** The detector bench takes its reference from the Norton current that ilo_injection drives into a short, which leads node A by 173.8 to 175.9 degrees. The macro's own tank at resonance lies 5.7 to 5.9 degrees lower (tt, ss_hot, ff_hot). The model takes its acquisition null from the macro's tank and adds the detector bench's static error to it.
+
+**An interferer that leaves the band leaves locked high.** Stepped to 2.30 GHz after lock, the model's tank beat freely with the interferer, the detector averaged to its small offset, and vtune drifted by 0.07 V in 6 us, so no flag rose and locked stayed high (logic bench while it was built, with the model's first default parameters). The logic bench's persistent-flag case therefore steps the interferer 40 MHz above the top code's window. signoff/pending lists the missing lock detector.
+
+**The model and the transistors disagree on a deep null.** At the same bank, preset and gain codes the transistors settle with the copy 1.1 to 1.6 degrees from the main path, and the model within 0.2 degrees, with amplitudes within 0.05 dB of each other. Near 30 dB of suppression that difference alone is 5 to 9 dB. The detector's static error cannot cause it, since it leaves only (1 - a) tan psi of phase at a = 1.01. An offset current at the pump of about 1.2 uA would, and none of the fitted block runs shows one. signoff/pending lists the row.
+
+## Measurements
 ## Measurements
 
 **Tank purity counted integration error.** The first single-tone check after the handover took the tone's share of the tank's total power, from a trapezoidal mean of the squared waveform. At a 25 ps step that mean runs about 1% high, so a tank whose other tones and harmonics were all 38 dB or more down read only 19.7 dB (handover bench, tt, trial run). The check now takes the strongest one-bin DFT at whole multiples of 1/window within 200 MHz of the interferer, where a steady tone leaks nothing, and reads 101.9 dB on the same run.
