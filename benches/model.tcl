@@ -210,27 +210,30 @@ foreach name {transistor retransistor} {
     }
     set vtune [lindex [raw::vector $plot v(vtune)] end]
 }
+# A transistor run that does not lock leaves the agreement unprinted, so that its row fails
+# while the model's own rows keep their figures
 if {![dict get $check locked]} {
-    error "the transistor run at bank code $bank and gain code $gain did not lock, so no agreement is printed"
-}
-set residualPhasor [tone::amplitude $times [top::differential $plot out_p out_n] $interferer 500e-9 700e-9]
-set residual [tone::magnitude $residualPhasor]
-set measured [figures::suppression_db [tone::magnitude $main] $residual]
-lassign [figures::ratio $residualPhasor $main] real imaginary
-set copy [list [expr {1.0 - $real}] [expr {-$imaginary}]]
-puts [format "transistors: copy %.3f dB and %.2f degrees against the main path" [figures::db [tone::magnitude $copy]] [tone::phase_deg $copy]]
+    puts "the transistor run at bank code $bank and gain code $gain did not lock, so no agreement is printed"
+} else {
+    set residualPhasor [tone::amplitude $times [top::differential $plot out_p out_n] $interferer 500e-9 700e-9]
+    set residual [tone::magnitude $residualPhasor]
+    set measured [figures::suppression_db [tone::magnitude $main] $residual]
+    lassign [figures::ratio $residualPhasor $main] real imaginary
+    set copy [list [expr {1.0 - $real}] [expr {-$imaginary}]]
+    puts [format "transistors: copy %.3f dB and %.2f degrees against the main path" [figures::db [tone::magnitude $copy]] [tone::phase_deg $copy]]
 
-# The model's copy against its main path at the trimmed codes
-set envelope [list [lindex [raw::vector [dict get $best plot] v(env_re)] end] [lindex [raw::vector [dict get $best plot] v(env_im)] end]]
-lassign [lindex [dict get $fit gc] $gain] copyMagnitude copyPhase
-set radians [expr {acos(-1) / 180}]
-set copyGain [list [expr {$copyMagnitude * cos($copyPhase * $radians)}] [expr {$copyMagnitude * sin($copyPhase * $radians)}]]
-set mainGain [list [expr {[dict get $fit gm_mag] * $emf * cos([dict get $fit gm_ph] * $radians)}] [expr {[dict get $fit gm_mag] * $emf * sin([dict get $fit gm_ph] * $radians)}]]
-lassign [figures::ratio [figures::product $copyGain $envelope] $mainGain] real imaginary
-set modelCopy [list [expr {-$real}] [expr {-$imaginary}]]
-puts [format "model: copy %.3f dB and %.2f degrees against the main path" [figures::db [tone::magnitude $modelCopy]] [tone::phase_deg $modelCopy]]
-puts [format "transistors: suppression %.2f dB at bank code %d, gain code %d; model %.2f dB" $measured $bank $gain [dict get $best final]]
-puts "suppression_error_db = [format %.3f [expr {abs([dict get $best final] - $measured)}]]"
+    # The model's copy against its main path at the trimmed codes
+    set envelope [list [lindex [raw::vector [dict get $best plot] v(env_re)] end] [lindex [raw::vector [dict get $best plot] v(env_im)] end]]
+    lassign [lindex [dict get $fit gc] $gain] copyMagnitude copyPhase
+    set radians [expr {acos(-1) / 180}]
+    set copyGain [list [expr {$copyMagnitude * cos($copyPhase * $radians)}] [expr {$copyMagnitude * sin($copyPhase * $radians)}]]
+    set mainGain [list [expr {[dict get $fit gm_mag] * $emf * cos([dict get $fit gm_ph] * $radians)}] [expr {[dict get $fit gm_mag] * $emf * sin([dict get $fit gm_ph] * $radians)}]]
+    lassign [figures::ratio [figures::product $copyGain $envelope] $mainGain] real imaginary
+    set modelCopy [list [expr {-$real}] [expr {-$imaginary}]]
+    puts [format "model: copy %.3f dB and %.2f degrees against the main path" [figures::db [tone::magnitude $modelCopy]] [tone::phase_deg $modelCopy]]
+    puts [format "transistors: suppression %.2f dB at bank code %d, gain code %d; model %.2f dB" $measured $bank $gain [dict get $best final]]
+    puts "suppression_error_db = [format %.3f [expr {abs([dict get $best final] - $measured)}]]"
+}
 
 # Sweep results for the datasheet's plots
 set channel [open [file join $top::folder model_sweep.txt] w]

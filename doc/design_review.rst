@@ -23,8 +23,8 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - The acquisition loop is 8 to 100 times weaker than the locked loop, so the search ends on code 8.
      - blocks lock time
      - A limiter drives the detector's LO port, and the pump's transconductance follows the ramp.
-     - model bench (not built), pump and detector block runs
-     - open
+     - model bench at every corner (``crossover_*_mhz`` and ``margin_*_deg`` in acquisition, along the ramp, at the sense step and in lock)
+     - done for the search: every corner locks within 4 us, and the phase margin is 47.9 degrees or more at every point. The acquisition crossover is 0.5 to 10.9 MHz against 1.5 to 3 MHz (listed in signoff/pending)
    * - DR-3
      - The lock range at -35 dBm is 2 to 5 MHz with 1 mA of injection.
      - blocks lock time and loop margin
@@ -35,14 +35,14 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - A code step after lock breaks the lock that it corrects.
      - blocks lock time
      - Search window inside a wider tracking window, retries with preset, and no code change while osc_en is high.
-     - window_comparator thresholds (block run), logic bench (not built)
-     - open
+     - logic bench (retry and code checks), model bench's lock-time sweep with every code edge within 2 MHz (``post_lock_retries``)
+     - done: the logic bench passes, and at most two retries occur in the sweep at any corner
    * - DR-5
      - Every exit from lock is one-way.
      - blocks the function after a loss of lock
      - aux_en gates osc_en inside the macro (enable_gate) and holds band_select in reset. Varactor gate stays within vdd + 0.45 V.
-     - logic bench and model runs (not built)
-     - open
+     - logic bench (aux_en cycle, flag after lock, persisting flag), model bench (``relock_step_us``, ``relock_aux_us``)
+     - done: relock within 2.5 us after a 50 MHz step and after an aux_en cycle at every corner. An interferer that leaves the band still leaves locked high (listed in signoff/pending)
    * - DR-6
      - The cancel bench cannot tell an unlocked oscillator from a cancelled one.
      - blocks the suppression rows
@@ -52,9 +52,9 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
    * - DR-7
      - The model leaves out what decides acquisition.
      - false pass of lock time
-     - The model will hold the tank's envelope, the detector's error and both LO drives.
-     - model bench (not built)
-     - open
+     - The model holds the tank's envelope with an amplitude-dependent conductance, f0 at small and large swing and with the tail on, the detector's error and offset at both LO drives, and the ramp.
+     - model bench (``acquisition_vtune_v``, ``lock_time_us``, ``suppression_error_db``), handover bench at tt
+     - open: the model's locked suppression lies 0.9 to 12.7 dB above the transistors' (model_agreement unmet, listed). The model's vtune at the end of acquisition, 0.906 V at tt on bank code 6, is not yet compared with the handover bench on the same code
    * - DR-8
      - A linear 4-bit trim cannot give 0.5 dB steps over 12 dB.
      - loses margin
@@ -71,8 +71,8 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - The level stretch row cannot be met at one trim code.
      - stretch only
      - None now. An amplitude loop belongs with the later envelope control.
-     - model level sweep (not built)
-     - open
+     - model bench's level sweep (``suppression_range_db``, stretch)
+     - done as a record: 4.2 to 5.8 dB at the ends of -40 to -30 dBm, unmet as the finding predicted
    * - DR-11
      - Window, detector and pump headroom at 1.62 V.
      - loses margin
@@ -149,8 +149,8 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - The ramp is too fast for the loop, so the handover rests on the lock range.
      - blocks lock at ss_hot
      - The acquisition error is held to 3 degrees by the detector bench, and the lock range is measured with a chirp wide enough for the shift.
-     - handover runs at the extreme corners, detector and tune benches, the model's lock-time sweep (not built)
-     - open: acquisition error plus shift stays within half the lock range at every corner, but the handover at ff_hot and 1.50 GHz did not settle; the lock-time sweep comes with the model
+     - handover runs at the extreme corners, detector and tune benches, the model's lock-time sweep
+     - open: acquisition error plus shift stays within half the lock range at every corner, and the model's sweep locks every frequency within 4 us, but the handover at ff_hot and 1.50 GHz did not settle before the pump was changed, and has not been run since
    * - FC-11
      - The limiter's delay enters the acquisition error.
      - blocks the handover if lost
@@ -161,8 +161,8 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - The sense step multiplies the loop gain.
      - blocks the locked crossover
      - The step measures 1.02 to 1.56, not 3 to 6, because the locked network attenuates more. The pump's acquisition tail doubled and the locked pair was sized for the first circuit's locked current per radian.
-     - detector bench (``sense_step_ratio``), the model's crossover in each mode (not built)
-     - open: the crossover and margin at the sense step come with the model
+     - detector bench (``sense_step_ratio``), the model's crossover and margin at the sense step
+     - done: 47.9 to 107.4 degrees at the sense step over the corners, with the locked transconductance now 0.4 of the acquisition one
    * - FC-13
      - Two design documents disagreed with the design.
      - misleads the next designer

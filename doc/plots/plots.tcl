@@ -143,7 +143,7 @@ write_data [file join $work transient.dat] $rows
 # Draw the plots
 set script [file join $work plots.gp]
 set channel [open $script w]
-puts $channel "set terminal pngcairo size 640,400 font ',10'
+puts $channel "set terminal pngcairo size 640,400 font ',10' noenhanced
 set grid
 set output '[file join $out spectrum.png]'
 set xlabel 'frequency (GHz)'
@@ -169,12 +169,14 @@ set xlabel 'interferer frequency (GHz)'
 set ylabel 'suppression (dB)'
 set y2label 'lock time from reset (us)'
 set y2tics
+set y2range \[0:4.5\]
 set ytics nomirror
 set title 'Suppression and lock time over the band, -35 dBm, model at tt'
 plot '[file join $work sweep.dat]' using 1:2 with points pt 7 ps 0.6 title 'suppression', \\
      '' using 1:3 axes x1y2 with points pt 6 ps 0.8 title 'lock time', 4 axes x1y2 with lines dt 2 title '4 us'
 unset y2label
 unset y2tics
+set autoscale y2
 set ytics mirror
 set output '[file join $out level.png]'
 set xlabel 'interferer level (dBm)'

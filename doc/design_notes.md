@@ -169,7 +169,7 @@ The system model (model/kaplock.va) and its bench (benches/model.tcl) were built
 
 **An interferer that leaves the band leaves locked high.** Stepped to 2.30 GHz after lock, the model's tank beat freely with the interferer, the detector averaged to its small offset, and vtune drifted by 0.07 V in 6 us, so no flag rose and locked stayed high (logic bench while it was built, with the model's first default parameters). The logic bench's persistent-flag case therefore steps the interferer 40 MHz above the top code's window. signoff/pending lists the missing lock detector.
 
-**The model and the transistors disagree on a deep null.** At the same bank, preset and gain codes the transistors settle with the copy 1.1 to 1.6 degrees from the main path, and the model within 0.2 degrees, with amplitudes within 0.05 dB of each other. Near 30 dB of suppression that difference alone is 5 to 9 dB. The detector's static error cannot cause it, since it leaves only (1 - a) tan psi of phase at a = 1.01. An offset current at the pump of about 1.2 uA would, and none of the fitted block runs shows one. signoff/pending lists the row.
+**The model and the transistors disagree on a deep null.** At the same bank, preset and gain codes the transistors settle with the copy 1.0 to 1.6 degrees from the main path, and the model within 0.4 degrees, with amplitudes within 0.22 dB of each other. Near 30 dB of suppression that difference alone is 1 to 13 dB. The detector's static error cannot cause it, since it leaves only (1 - a) tan psi of phase at a = 1.01. An offset current at the pump of about 1.2 uA would, and none of the fitted block runs shows one. signoff/pending lists the row.
 
 ## Measurements
 ## Measurements
@@ -180,7 +180,7 @@ The system model (model/kaplock.va) and its bench (benches/model.tcl) were built
 
 ## CPU time of the benches
 
-Times are the sums of the ngspice run times that each bench instance logs, from the CI run of commit de65564 (clean clone, 8 cores with up to eight runs at once, ilo_core extracted), so they are close to CPU time. The deck benches log no run time, and their times are wall times of their run folders in the same run.
+Times are the sums of the ngspice run times that each bench instance logs, from the CI run of commit de65564 (clean clone, 8 cores with up to eight runs at once, ilo_core extracted), so they are close to CPU time. The deck benches log no run time, and their times are wall times of their run folders in the same run. The model, logic and flow rows come from the CI run of commit 45ebb1b: the model bench's own elapsed time on one thread, the logic bench's ngspice run times, and the wall time of the flow's run folder.
 
 | bench | instances | CPU-minutes each |
 |---|---|---|
@@ -189,5 +189,8 @@ Times are the sums of the ngspice run times that each bench instance logs, from 
 | handover | tt | 5.8 |
 | detector | 5 corners | about 2.5 (wall) |
 | noise, band, stability, trim, feedthrough | 5 corners each | under 1 |
+| model | 5 corners | 5.0 to 6.2 (the fit 2.2 to 3.1 of it), CI run of 45ebb1b |
+| logic | no corner | about 0.4, CI run of 45ebb1b |
+| flow | no corner | 3.2 (wall), CI run of 45ebb1b |
 
 The whole CI run took 19 minutes of wall time and 123 CPU-minutes, including the drawn core's configuration. The first circuit's cancel bench took 18.5 to 23.9 CPU-minutes a corner. A run of the tune bench with Magic's unmerged extraction took 5.4 times its schematic time, before layout/extract.tcl merged the fingers.
