@@ -3,36 +3,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas fit.tcl]
+source [file join $root tests harness.tcl]
 
-set passed 0
-set failed 0
 set pi [expr {acos(-1)}]
-
-proc check {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        puts "FAIL $name: $message"
-        incr failed
-    } else {
-        puts "PASS $name"
-        incr passed
-    }
-}
-
-proc expect_near {what value wanted tolerance} {
-    if {![string is double -strict $value] || abs($value - $wanted) > $tolerance} {
-        error "$what is $value, wanted $wanted within $tolerance"
-    }
-}
-
-proc expect_error {what script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "$what gave no error"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "$what failed for another reason: $message"
-    }
-}
 
 # Complex pair of a magnitude and a phase in degrees
 proc polar {magnitude degrees} {

@@ -7,35 +7,8 @@ source [file join $root flow reports.tcl]
 set cases [file join $root tests cases]
 set work [file join $root build tests flow]
 file mkdir $work
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 set names {setup_slack_ns hold_slack_ns slew_violations capacitance_violations fanout_violations antenna_violations}
-
-proc check {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        puts "FAIL $name: $message"
-        incr failed
-    } else {
-        puts "PASS $name"
-        incr passed
-    }
-}
-
-proc expect_near {what value wanted tolerance} {
-    if {![string is double -strict $value] || abs($value - $wanted) > $tolerance} {
-        error "$what is $value, wanted $wanted within $tolerance"
-    }
-}
-
-proc expect_error {what script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "$what gave no error"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "$what failed for another reason: $message"
-    }
-}
 
 # Write a case from lines of text
 proc write_case {name text} {
