@@ -1,12 +1,14 @@
 # kaplock datasheet
 
+kaplock is a SKY130 analog hard macro for wideband receivers. It amplifies a 1.0 to 2.0 GHz band and removes one strong narrowband interferer from it before the mixer, by phase-aligned injection-locked-oscillator feed-forward cancellation. You drive it from a 100 ohm differential source, load it with a passive mixer, and run its band-select logic (band_select) on a 50 MHz clock. This guide describes the design, how you connect and start it, what it achieves at each corner, and how it differs from the published 0.18 um design that it ports.
+
 ## Operation
 
-kaplock takes a 1.0 to 2.0 GHz signal from a 100 ohm differential source and delivers it to a passive mixer at out_p and out_n, with one strong narrowband interferer removed. The main path is two pseudo-differential stages with staggered peaks. lna_input is a resistive shunt-feedback stage that matches the input and drives node A, where a 52 nH lumped coil across the two sides and 270 fF of MIM a side peak it near 1.25 GHz. lna_sum is a cascoded transconductor into the summing load, two lumped coils of 25 nH from vdd to the outputs damped by a 530 ohm shunt resistor, which peak near 1.83 GHz. Together they keep the main path flat within 3 dB from 1.0 to 2.0 GHz.
+kaplock takes the antenna signal through an off-chip balun and delivers it to the mixer at out_p and out_n. The main path is two pseudo-differential stages with staggered peaks. lna_input is a resistive shunt-feedback stage that matches the input and drives node A, where a 52 nH lumped coil across the two sides and 270 fF of MIM a side peak it near 1.25 GHz. lna_sum is a cascoded transconductor into the summing load, two lumped coils of 25 nH from vdd to the outputs damped by a 530 ohm shunt resistor, which peak near 1.83 GHz. Together they keep the main path flat within 3 dB from 1.0 to 2.0 GHz.
 
 Node A also drives ilo_injection, a cascoded transconductor of 21.8 mS per side into the tank of ilo_core. The tank is two lumped coils of 2 nH (Q 10 at 1.6 GHz) from vdd, a 15-unit thermometer bank of cap_mim_m3_1 with NMOS switches, and inversion-mode nfet_01v8 varactors on vtune. The varactor gates are AC-coupled to the tank through MIMs and biased at half the supply plus the Vgs of a replica, so that the varactor's steepest slope sits mid-window at every supply. The cross-coupled NMOS pair oscillates from a 2 mA tail that ramps up with osc_en. The oscillator locks to the interferer, which it amplifies far more than a desired signal 300 MHz away. injection_buffer turns the tank voltage into a current of opposite sign at the summing load, so the interferer cancels there. Its gain is set by gain[3:0] through a ratio mirror whose current follows (18.25 + code)/(25 - code), which gives 9 dB of range in steps of 0.58 to 0.68 dB.
 
-The copy must arrive with the interferer's amplitude and phase. The amplitude is set by the trim code. The phase is set by the phase-alignment loop. phase_detector multiplies its signal input with the tank voltage shifted by 90 degrees. Its signal input is node A while sense is low (acquisition) and the summing output while sense is high (locked), where its locked input network adds the phase of the copy path from tank to output. charge_pump turns the detector's output into a current, whose transconductance falls as the oscillator's tail ramps up, and loop_filter integrates it onto vtune through a series R-C with a small shunt capacitor. preset holds vtune at vdd/2. window_comparator flags vtune outside a search window (0.30 vdd to 0.70 vdd) while sense is low and outside a tracking window (0.20 vdd to 0.80 vdd) while sense is high. aux_en low turns the injection path off and gates osc_en inside the macro.
+The copy must arrive with the interferer's amplitude and phase. The amplitude is set by the trim code. The phase is set by the phase-alignment loop. phase_detector multiplies its signal input with the tank voltage shifted by 90 degrees. Its signal input is node A while sense is low (acquisition) and the summing output while sense is high (locked). charge_pump turns the detector's output into a current, and its transconductance falls as the oscillator's tail ramps up, from about 1.2 mA/V in acquisition to 0.48 mA/V in lock at tt. loop_filter integrates the current onto vtune through 4.2 kohm in series with 20 pF, with 3.4 pF on the node. preset holds vtune at vdd/2. window_comparator flags vtune outside a search window (0.30 vdd to 0.70 vdd) while sense is low and outside a tracking window (0.20 vdd to 0.80 vdd) while sense is high. aux_en low turns the injection path off and gates osc_en inside the macro.
 
 ## Operating modes
 
@@ -24,62 +26,157 @@ The copy must arrive with the interferer's amplitude and phase. The amplitude is
 | rf_inp, rf_inn | in | RF input, 100 ohm differential through an off-chip balun |
 | out_p, out_n | out | summing output to the mixer (2 kohm differential, 250 fF each side) |
 | vdd, vss | supply | 1.62 to 1.98 V |
-| ibias | in | 50 uA reference current from the bench, sunk into the macro |
+| ibias | in | 50 uA reference current, sunk into the macro |
 | aux_en | in | enables the injection path |
-| osc_en, sense | in | operating mode |
+| osc_en, sense | in | operating mode, from band_select |
 | gain0 to gain3 | in | injection buffer trim, binary |
-| bank0 to bank14 | in | thermometer code of the capacitor bank, high adds a unit |
-| preset | in | holds vtune at vdd/2 |
-| vtune | inout | tuning node, for a preset and for observation |
-| flag_hi, flag_lo | out | vtune above or below the active window |
+| bank0 to bank14 | in | thermometer code of the capacitor bank, from band_select |
+| preset | in | holds vtune at vdd/2, from band_select |
+| vtune | inout | tuning node, for observation |
+| flag_hi, flag_lo | out | vtune above or below the active window, to band_select |
 
-## Blocks
+band_select (rtl/band_select.sv) sits in your digital domain beside the macro.
 
-| block | current at 1.8 V, tt | what sets it |
+| port | direction | description |
 |---|---|---|
-| lna_input | 5.4 mA | input match, 16 dB to node A, noise figure |
-| lna_sum | 3.1 mA | 1.55 mA a side into the summing load |
-| ilo_core | 2.0 mA tail | start-up at the highest code, swing about 0.25 V each side |
-| ilo_injection | 3.6 mA | lock range at -35 dBm |
-| injection_buffer | 0.3 to 1.1 mA with the code | copy equal to the main path's interferer current |
-| phase_detector | 1.7 mA | two CML chains, limiter on the LO, Gilbert quad |
-| charge_pump, window_comparator, bias | 0.7 mA | 50 uA references |
+| clk | in | 50 MHz |
+| rst_n | in | asynchronous reset, active low |
+| aux_en | in | the macro's aux_en, through a two-flop synchroniser |
+| flag_hi, flag_lo | in | from the macro, each through a two-flop synchroniser |
+| bank[14:0] | out | thermometer code, to bank0 to bank14 |
+| preset, osc_en, sense | out | to the macro |
+| locked | out | high after a flag-free dwell in lock |
+
+## Band search and lock
+
+After reset, or while aux_en is low, band_select holds the bank at code 8 with osc_en and sense low and preset high. For each bit from 3 down to 0 it sets the trial code, asserts preset for 80 ns, releases it and lets the acquisition loop run for a dwell of 0.5 us. A flag_hi at the end of the dwell means that the loop wants less capacitance, so the code steps down by 4, 2, 1 and then 1 again, and a flag_lo steps it up. A dwell without a flag ends the search early. osc_en then rises and the tail ramps with a time constant of 14 to 22 ns. sense rises 100 ns later and the comparator widens to its tracking window. locked rises once no flag has been seen for 200 ns.
+
+A flag held for 160 ns after osc_en rose drops sense and osc_en, presets vtune, steps the code by one towards the flag and acquires again. The code never changes while osc_en is high. After three such retries the logic starts a new search from code 8. Taking aux_en low holds the logic in reset and stops the oscillator, and taking it high again starts a new search.
+
+| parameter | cycles | time at 50 MHz |
+|---|---|---|
+| PRESET_CYCLES | 4 | 80 ns |
+| SEARCH_DWELL | 25 | 0.5 us |
+| RAMP_CYCLES | 5 | 100 ns |
+| LOCK_DWELL | 10 | 200 ns |
+| FLAG_DWELL | 8 | 160 ns |
+| RETRIES | 3 | |
+
+Note that locked reports a quiet window comparator, not a detected lock. If the interferer leaves the band after lock, the tank beats freely with it, the detector averages to its small offset and vtune drifts too slowly to raise a flag, so locked stays high. Take aux_en low and high again when your receiver sees the interferer move.
+
+## Using kaplock
+
+Feed ibias with 50 uA and clock band_select at 50 MHz. Set gain[3:0] to the trim code for your interferer level. At -35 dBm the codes that the cancel bench chose were 6 to 8 over the corners. Hold aux_en low for the main path alone, which is also the reference for suppression. Raise aux_en to start a search. The search, the ramp and the lock took at most 3.98 us from reset for an interferer from 1.50 to 1.70 GHz at -35 dBm (model, every corner, 10 MHz steps and every code edge). A finer sweep at tt found one frequency, 1.572 GHz, that needs longer (see System model).
+
+The copy's amplitude is set by the oscillator, not by the interferer, so one trim code serves only a narrow range of interferer levels. Over -40 to -30 dBm at the code of -35 dBm, suppression falls to 4.2 to 5.8 dB at the ends of the range (model, every corner). An amplitude loop on the oscillator's tail would remove this limit and is not part of this macro.
+
+## Results
+
+Every figure below comes from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit 93c7ff4, which ended `87 passed, 0 failed`. The macro's verdict is SIGNOFF OPEN, with the trim step and the model's agreement on signoff/pending, and the drawn core's is SIGNOFF PASS. The source column says whether a figure comes from transistors with ilo_core extracted from its drawn layout and every other block on its schematic, from a block on its schematic alone, from the system model fitted at the same corner, or from the RTL and the routed logic.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|---|
+| suppression, -35 dBm at 1.60 GHz, at the trim code | at least 12 dB | 30.7 dB (code 7) | 32.4 dB (code 6) | 27.8 dB (code 7) | 33.4 dB (code 7) | 25.2 dB (code 8) | schematic, ilo_core extracted | met |
+| suppression, mismatch samples 1 to 5 at tt | at least 12 dB | 38.9, 25.1, 27.2, 27.8, 27.3 dB (codes 7, 8, 8, 5, 6) | | | | | schematic, ilo_core extracted | met |
+| gain at 1.3 GHz, loop locked | at least 10 dB | 23.2 dB | 24.7 dB | 22.9 dB | 23.6 dB | 20.9 dB | schematic, ilo_core extracted | met |
+| gain at 1.9 GHz, loop locked | at least 10 dB | 22.7 dB | 23.9 dB | 22.0 dB | 23.2 dB | 20.6 dB | schematic, ilo_core extracted | met |
+| noise figure at 1.3 GHz | at most 7 dB | 4.12 dB | 3.27 dB | 5.11 dB | 3.20 dB | 5.34 dB | schematic, ilo_core extracted | met |
+| power, locked and cancelling | at most 40 mW (tt) | 31.9 mW | | | | | schematic, ilo_core extracted | met |
+| lowest tuning frequency (extracted core) | at most 1.45 GHz | 1.363 GHz | 1.307 GHz | 1.308 GHz | 1.422 GHz | 1.421 GHz | schematic, ilo_core extracted | met |
+| highest tuning frequency (extracted core) | at least 1.75 GHz | 1.844 GHz | 1.804 GHz | 1.795 GHz | 1.895 GHz | 1.880 GHz | schematic, ilo_core extracted | met |
+| overlap of adjacent codes (extracted core) | at least 10 MHz | 29.2 MHz | 25.8 MHz | 20.1 MHz | 37.8 MHz | 32.3 MHz | schematic, ilo_core extracted | met |
+| oscillator start-up (extracted core) | at most 200 ns | 118.4 ns | 133.2 ns | 179.4 ns | 87.6 ns | 108.6 ns | schematic, ilo_core extracted | met |
+| LNA feedback phase margin, worst loop | at least 45 deg | 146.7 deg | 136.9 deg | 148.2 deg | 144.4 deg | 149.4 deg | schematic, ilo_core extracted | met |
+| lock time from reset, 1.50 to 1.70 GHz, band search included | at most 4 us | 3.98 us | 3.19 us | 3.86 us | 3.95 us | 3.57 us | model | met |
+| phase margin of the phase-alignment loop in lock | at least 45 deg | 92.8 deg | 49.0 deg | 103.8 deg | 72.4 deg | 107.6 deg | model | met |
+| model against transistors, suppression | at most 3 dB | 7.5 dB | 9.4 dB | 12.7 dB | 0.9 dB | 5.3 dB | model and schematic, ilo_core extracted | unmet |
+| suppression at typical (stretch) | at least 20 dB | 36.8 dB | | | | | model | met |
+| least suppression over -40 to -30 dBm at one trim code (stretch) | at least 12 dB | 4.8 dB | 5.0 dB | 4.4 dB | 5.8 dB | 4.2 dB | model | unmet |
+| failures of the logic bench | none | 0 | | | | | RTL beside the model | met |
+| outputs unknown after reset | none | 0 | | | | | RTL, Icarus | met |
+| setup slack, 5% derate | at least 0 ns | 13.11 ns at slow, 14.90 ns at fast | | | | | routed logic | met |
+| hold slack, 5% derate | at least 0 ns | 0.419 ns at slow, 0.158 ns at fast | | | | | routed logic | met |
+| routing and design-rule violations | none | 0 | | | | | routed logic | met |
+| handover suppression (own row, tt) | at least 12 dB | 30.1 dB | | | | | schematic, ilo_core extracted | met |
+| other tones in the tank after handover (own row, tt) | at least 30 dB down | 81.5 dB | | | | | schematic, ilo_core extracted | met |
+| lock range below, -35 dBm (own row) | at least 10 MHz | 50.7 MHz | 59.7 MHz | 51.6 MHz | 57.2 MHz | 40.4 MHz | schematic, ilo_core extracted | met |
+| lock range above, -35 dBm (own row) | at least 10 MHz | 40.1 MHz | 43.7 MHz | 35.9 MHz | 46.1 MHz | 30.5 MHz | schematic, ilo_core extracted | met |
+| tank to node A feedthrough (own row) | at most -40 dB | -58.9 dB | -61.7 dB | -61.5 dB | -58.0 dB | -55.4 dB | schematic (LNA and ilo_injection) | met |
+| varactor's steepest slope from mid-window (own row) | at most 0.1 vdd | 0.018 | 0.007 | 0.010 | 0.024 | 0.026 | schematic, ilo_core extracted | met |
+| main-path flatness, 1.0 to 2.0 GHz (own row) | at most 3 dB | 2.39 dB | 2.37 dB | 2.35 dB | 2.24 dB | 2.31 dB | schematic, ilo_core extracted | met |
+| detector gain ratio, uncancelled to residual (own row) | at most 2 | 1.06 | 1.13 | 1.03 | 1.05 | 1.00 | schematic (detector bench) | met |
+| detector acquisition error (own row) | at most 3 deg | 0.91 deg | 2.31 deg | 2.28 deg | 0.86 deg | 0.09 deg | schematic (detector bench) | met |
+| trim range of injection_buffer (own row) | at least 9 dB | 9.10 dB | 9.07 dB | 9.10 dB | 9.24 dB | 9.29 dB | schematic (injection_buffer) | met |
+| largest trim step (own row) | at most 0.6 dB | 0.655 dB | 0.651 dB | 0.675 dB | 0.673 dB | 0.663 dB | schematic (injection_buffer) | out of reach |
+
+## Comparison with the published design
+
+The published design was measured on a chip in a 0.18 um process. kaplock's figures are simulated, so the comparison below places like quantities side by side and says where the definitions differ.
+
+| quantity | published design, measured | kaplock | note |
+|---|---|---|---|
+| interferer band | 1.35 to 1.56 GHz | 1.50 to 1.70 GHz | kaplock's bank and band search cover the band at every corner |
+| suppression of a single tone | better than 20 dB for most frequencies at -20 to -25 dBm, 10 to 20 dB at -30 dBm, 5 to 10 dB at -15 dBm | 25.2 to 33.4 dB at -35 dBm (transistors, every corner, and 25.1 to 38.9 dB over five mismatch samples), 4.8 to 23.8 dB over -40 to -30 dBm at one trim code (model, tt) | the published chip chose its best setting at each frequency and level |
+| gain | about 18 dB power gain | 20.6 to 24.7 dB voltage gain from half the source EMF at 1.3 and 1.9 GHz, loop locked, every corner | kaplock drives a 2 kohm mixer load, not 50 ohm |
+| noise figure | 3.9 to 4.5 dB, aux path off, with a balun of about 1 dB | 3.20 to 5.34 dB at 1.3 GHz from .noise, aux path off, no balun, every corner | |
+| cancellation time | cancellation evaluated 5.6 us into a simulation of the whole loop | at most 3.98 us from reset, band search included (model, every corner) | |
+| interferer types | single tone, GSM, FM, and AM with an off-chip amplitude loop | single tone | AM cancellation needs the amplitude loop |
+
+The published design's figures are from chapter 5 of "Interference Cancellation in Broadband Wireless Systems Utilizing Phase Aligned Injection-Locked Oscillators" (sections 5.1 to 5.3), and its simulated cancellation time from section 4.6.
 
 ## What changed from the published design
 
-The published design was built in a 0.18 um process with on-chip spirals. kaplock keeps its principle and its loop and changes the following.
+kaplock keeps the published design's principle and its loop, and changes the following.
 
 - The coils are lumped, with Q 10 at 1.6 GHz, and stay outside the drawn core, because the PDK has no inductor model for simulation and Magic extracts no inductance.
 - The coarse tuning is a 15-unit thermometer bank of switched cap_mim_m3_1, so that a band-select search can place the tank within the varactor's range at every corner.
 - The varactor is an inversion-mode nfet_01v8, the device that the PDK models over corners, with its gate AC-coupled to the tank and biased from a replica.
 - The band is centred on 1.6 GHz with an interferer from 1.50 to 1.70 GHz, inside a 1.0 to 2.0 GHz receive band.
 - The loop's detector reads node A while it acquires and the residual once locked, and the oscillator's tail ramps under the running loop, so that the hand-over from a tuned buffer to a locked oscillator is continuous.
+- band_select finds the bank code from the window comparator's flags, where the published chip's measurements used the best digital tuning setting at each frequency (section 5.1).
+
+## System model
+
+model/kaplock.va holds the tank's complex envelope in a frame that turns at the interferer's frequency, with its centre against code and vtune at small and large swing, its loss and an amplitude-dependent negative conductance for the tuned buffer, the threshold and injection lock. It also holds the tail ramp, the feedthrough from the tank to node A, the detector's gain, static error and offset at both LO drives in both modes, the pump, the loop filter and the window comparator. It has no events, and band_select runs beside it in ngspice through d_cosim.
+
+The model bench (benches/model.tcl) fits every parameter at its corner from runs of the blocks, with ilo_core extracted. It trims the gain code, sweeps the interferer from 1.50 to 1.70 GHz in 10 MHz steps and 2 MHz to each side of every code edge, sweeps the level, steps the interferer by 50 MHz and cycles aux_en after lock, linearises the loop in acquisition, along the ramp, at the sense step and in lock, and runs one transistor cancellation at its own codes for the agreement row. model/defaults.tcl writes the typical fit into the model's defaults, which the logic bench uses.
+
+The model bench prints these figures besides its rows (CI run of commit 93c7ff4, model fitted at each corner). Crossovers and margins come from .ac runs of the model with the loop broken at the varactor's control, around operating points taken from a handover run at the trimmed codes. The ramp's worst margin is taken over five points of the tail's share around the threshold of oscillation.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| trimmed gain code, bank code at 1.60 GHz | 7, 6 | 6, 4 | 7, 4 | 7, 8 | 8, 8 |
+| acquisition crossover and margin | 3.7 MHz, 119 deg | 10.9 MHz, 83 deg | 1.4 MHz, 118 deg | 8.8 MHz, 102 deg | 0.5 MHz, 98 deg |
+| worst margin along the ramp | 79.7 deg | 48.5 deg | 82.1 deg | 73.1 deg | 102.2 deg |
+| crossover and margin at the sense step | 7.2 MHz, 93.4 deg | 14.8 MHz, 47.9 deg | 5.8 MHz, 97.1 deg | 11.8 MHz, 74.1 deg | 1.6 MHz, 107.4 deg |
+| locked crossover | 7.3 MHz | 14.6 MHz | 4.9 MHz | 12.1 MHz | 1.6 MHz |
+| most retries after lock in the sweep | 1 | 1 | 1 | 1 | 2 |
+| relock after a 50 MHz step | 1.45 us | 1.27 us | 1.49 us | 1.56 us | 2.44 us |
+| relock after aux_en is cycled | 2.26 us | 1.71 us | 1.94 us | 0.75 us | 1.31 us |
+| vtune at the end of acquisition | 0.906 V | 0.737 V | 0.746 V | 0.997 V | 0.976 V |
+
+The acquisition crossover lies outside the plan's 1.5 to 3 MHz at every corner, and the locked crossover exceeds a fifth of the lock range at ss_cold and ff_cold, where the margin is smallest. At tt the handover bench's vtune at the end of acquisition was 0.859 V on bank code 5, against the model's 0.906 V on bank code 6, so the two are not yet compared on one code.
+
+`make model-sweep` runs the model bench with 2 MHz steps over the band and 1 dB steps of level from -45 to -25 dBm. Its run at tt, on the circuit of commit 45ebb1b, swept 129 interferer frequencies. All but one locked within 3.98 us. At 1.572 GHz the search left code 8, vtune crept in lock from 1.25 to 1.44 V over 3.4 us where the varactor is flat, the flag at the top of the tracking window cost a retry, and suppression had not settled within 1 dB after 5.9 us, so this sweep's lock time is a failure at that frequency. Retries occurred from 1.572 to 1.587 GHz and from 1.687 to 1.700 GHz. Over the level range, suppression at the trim code of -35 dBm was 12 dB or more only from -37 to -32 dBm, fell to 4.8 dB at -40 dBm and 6.2 dB at -25 dBm, and was negative at -43 dBm and below, where the copy exceeds the interferer.
 
 ## Figures
 
-![Output spectrum at tt](plots/spectrum.png)
+![Main-path gain over the band at every corner](plots/gain.png)
 
 ![Tuning range of each code at tt](plots/tuning.png)
 
+![Suppression and lock time over the band, model at tt](plots/suppression.png)
+
+![Suppression over the interferer level, model at tt](plots/level.png)
+
+![Band search and lock from reset, model at tt](plots/lock.png)
+
+![Output spectrum at tt](plots/spectrum.png)
+
 ![Layout of ilo_core](plots/ilo_core_layout.png)
 
-The first two plots are drawn by `make plots` (doc/plots/plots.tcl with gnuplot) from the raw files of the cancel and tune benches at tt in the sign-off run that the README's table names, with ilo_core extracted and the other blocks on the schematic. The layout picture is drawn by `make layout-plot` (doc/plots/layout.py) from the GDS that layout/ilo_core.tcl writes. The bank's 15 units of each side stand in a row along the top with a dummy at each end, mirrored about the centre, with the coupling MIMs, the pair and the varactors in the middle and the ramp and bias at the sides.
+`make plots` draws all but the layout picture (doc/plots/plots.tcl with gnuplot) from the outputs of the sign-off run that the results name: the band bench at every corner, the tune and cancel benches at tt with ilo_core extracted, and the model bench at tt. `make layout-plot` draws the layout picture (doc/plots/layout.py) from the GDS that layout/ilo_core.tcl writes. The bank's 15 units of each side stand in a row along the top with a dummy at each end, mirrored about the centre, with the coupling MIMs, the pair and the varactors in the middle and the ramp and bias at the sides.
 
-The signed-off rows and their figures at every corner are in the results table of the README, from one whole sign-off run, with ilo_core extracted and the other blocks on the schematic. The figures below come from the benches named beside them at tt, on the schematic, unless they say otherwise.
+## Open items
 
-| block | figure | value |
-|---|---|---|
-| lna_input | gain from half the source EMF to node A at 1.6 GHz | 17.0 dB (band bench) |
-| lna_input, lna_sum | peaks of the two stages | 1.23 and 1.83 GHz (band bench) |
-| lna_input | worst input match from 1 to 2 GHz | -10.5 dB or better at every corner (band bench) |
-| ilo_injection | transconductance per side | 21.8 mS at 1.82 mA (block runs while designing, not kept) |
-| ilo_core | drawn area, extracted wiring capacitance | 43,680 um2, about 2.5 pF over all nets (`signoff run signoff/ilo_core.toml`) |
-| ilo_core | core with its coils at code 0, vtune 0.7 vdd | 1.854 GHz or more at every corner, extracted (core bench) |
-| injection_buffer | trim range and largest step | 9.07 to 9.29 dB, 0.65 to 0.68 dB over the corners (trim bench) |
-| phase_detector | gain per radian, uncancelled and trimmed residual | 297 and 315 mV/rad (detector bench) |
-| phase_detector | acquisition error, static plus offset | 0.9 degrees, at most 2.3 at any corner (detector bench) |
-| charge_pump | current per radian of tank phase, acquisition and locked | about 122 and 36 uA/rad (detector bench) |
-| loop_filter | C1, R1, C2 | 20 pF, 4.0 kohm, 2 pF (sizes of the schematic) |
-| window_comparator | thresholds at every corner | within 1.2 mV of 0.2, 0.3, 0.7 and 0.8 vdd (block runs while designing, not kept) |
-
-The trim step misses its 0.6 dB at every corner, and signoff/pending keeps it with its records. The design notes list what else is open, with causes.
+signoff/pending lists what is not met, with causes: the trim step (0.65 to 0.68 dB against 0.6 dB, out of reach with its records), the agreement of the model with the transistors on a deep null, the shift of vtune from acquisition to lock, the acquisition crossover at ff_hot, the missing lock detector, the detector's acquisition error at three crossed corners, and one handover at ff_hot. doc/design_notes.md keeps each failure met while designing, with its cause and fix.
