@@ -95,6 +95,15 @@ proc fit::ac_plots {raw count} {
     return $plots
 }
 
+# Every plot of a raw file, which must hold the given number
+proc fit::plots {raw count} {
+    set plots [raw::read_file $raw]
+    if {[llength $plots] != $count} {
+        error "$raw holds [llength $plots] plots, not $count"
+    }
+    return $plots
+}
+
 # Differential complex vector of two nodes in an AC plot
 proc fit::pair {plot plus minus} {
     return [lmap p [raw::vector $plot v($plus)] n [raw::vector $plot v($minus)] {
@@ -676,10 +685,7 @@ proc fit::pump {benchRatio} {
     append deck "alter vramp dc = $vdd\nac dec 20 1e6 1e9\nwrite $raw i(vvtune)\n.endc\n.end\n"
     file delete $raw
     top::simulate $name $deck
-    set plots [raw::read_file $raw]
-    if {[llength $plots] != 4} {
-        error "$raw holds [llength $plots] plots, not 4"
-    }
+    set plots [fit::plots $raw 4]
 
     # Fit the pump's current against the detector's differential output
     set slopes {}
@@ -733,10 +739,7 @@ proc fit::loop_filter {} {
     append deck "write $raw v(hold) i(vvtune) i(vc1)\n.endc\n.end\n"
     file delete $raw
     top::simulate $name $deck
-    set plots [raw::read_file $raw]
-    if {[llength $plots] != 3} {
-        error "$raw holds [llength $plots] plots, not 3"
-    }
+    set plots [fit::plots $raw 3]
 
     # Read the admittances. A source's current flows into its positive node, so the filter's is its negative.
     set omega [expr {2 * $fit::pi * $frequency}]
@@ -813,10 +816,7 @@ proc fit::window_sweeps {name sweeps} {
     append deck ".endc\n.end\n"
     file delete $raw
     top::simulate $name $deck
-    set plots [raw::read_file $raw]
-    if {[llength $plots] != [llength $sweeps]} {
-        error "$raw holds [llength $plots] plots, not [llength $sweeps]"
-    }
+    set plots [fit::plots $raw [llength $sweeps]]
     set results {}
     foreach plot $plots sweep $sweeps {
         set levels [raw::vector $plot v(vtune)]

@@ -169,6 +169,10 @@ The system model (model/kaplock.va) and its bench (benches/model.tcl) were built
 
 **An interferer that leaves the band leaves locked high.** Stepped to 2.30 GHz after lock, the model's tank beat freely with the interferer, the detector averaged to its small offset, and vtune drifted by 0.07 V in 6 us, so no flag rose and locked stayed high (logic bench while it was built, with the model's first default parameters). The logic bench's persistent-flag case therefore steps the interferer 40 MHz above the top code's window. signoff/pending lists the missing lock detector.
 
+**The model's planted fault was refused in the first CI run.** With the loop filter's zero resistor eight times too large, the transistor comparison at the model's codes rang and failed its lock check at three corners, so the model bench exited with an error and printed no figure there (CI run of 45ebb1b). signoff counts only a row that goes from pass to fail with a value, so the fault was not taken as caught. A transistor run that does not lock now leaves only the agreement unprinted, and the model's own rows keep their figures. In the CI run of 93c7ff4 the fault's loop phase margin fell to 15.3 to 39.2 degrees at four corners and to 56.4 degrees at the fifth.
+
+**The logic bench's persistent flag needed a lock inside the band.** With the fitted defaults, a lock at 1.837 GHz, between the two highest codes' windows, did not come within 5 us (logic bench), because the model's gains are fitted from 1.50 to 1.70 GHz and only extrapolated above. The case now locks at 1.70 GHz and then steps the interferer 40 MHz above the top code's window.
+
 **The model and the transistors disagree on a deep null.** At the same bank, preset and gain codes the transistors settle with the copy 1.0 to 1.6 degrees from the main path, and the model within 0.4 degrees, with amplitudes within 0.22 dB of each other. Near 30 dB of suppression that difference alone is 1 to 13 dB. The detector's static error cannot cause it, since it leaves only (1 - a) tan psi of phase at a = 1.01. An offset current at the pump of about 1.2 uA would, and none of the fitted block runs shows one. signoff/pending lists the row.
 
 ## Measurements
