@@ -48,9 +48,9 @@ foreach moment [list $release $rampStart $senseRise $stop] {
 # One tone within 200 MHz of the interferer and lock, then suppression
 set start [expr {$stop - $window}]
 set others [expr {-[tone::largest_other_db $time $tank $interferer $start $stop 200e6]}]
-set check [tone::lock_check $time $tank $vtune $interferer $start $stop]
-puts [format "tank: others %.1f dB down, period error %.2e, vtune span %.2f mV" $others \
-    [dict get $check period_error] [expr {1e3 * [dict get $check vtune_span]}]]
+set check [tone::lock_check $time $tank $vtune $interferer $start $stop [top::tracking_window]]
+puts [format "tank: others %.1f dB down, period error %.2e, vtune span %.2f mV, final vtune %.3f V" $others \
+    [dict get $check period_error] [expr {1e3 * [dict get $check vtune_span]}] [dict get $check vtune_end]]
 set residual [tone::magnitude [tone::amplitude $time [top::differential $plot out_p out_n] $interferer $start $stop]]
 puts "tank_others_db = [format %.2f $others]"
 puts "locked = [dict get $check locked]"

@@ -12,6 +12,7 @@ namespace eval top {
     variable netlist {}
     variable bankUnits 15
     variable gainBits 4
+    variable tracking {0.2 0.8}
 }
 
 # Read the corner from the sign-off environment
@@ -47,8 +48,15 @@ proc top::mismatch {} {
     return [regexp {(?i)\.param\s+MC_MM_SWITCH\s*=\s*1} $text]
 }
 
+# Thresholds of the tracking window in volts, as the window comparator draws them from vdd
+proc top::tracking_window {} {
+    variable tracking
+    variable vdd
+    return [lmap share $tracking {expr {$share * $vdd}}]
+}
+
 # Complex gain of injection_buffer at each of its 16 codes, from one .ac run of the block
-proc top::buffer_gains {} {
+proc top::buffer_gains {frequency} {
     variable header
     variable netlist
     set deck "* injection_buffer gain at every code\n"
@@ -73,7 +81,7 @@ proc top::buffer_gains {} {
         foreach bit {0 1 2 3} {
             append deck "alter vg$bit dc = [expr {($code >> $bit) & 1 ? $top::vdd : 0}]\n"
         }
-        append deck "ac lin 1 1.6g 1.6g\n"
+        append deck "ac lin 1 $frequency $frequency\n"
         append deck "let gain = (i(vsensep) - i(vsensen))/(v(tankp) - v(tankn))\n"
         append deck "let gain_re = real(gain)\nlet gain_im = imag(gain)\n"
         append deck "echo \"buffer_gain $code \$&gain_re \$&gain_im\"\n"

@@ -129,8 +129,15 @@ proc tone::period {times values start stop} {
     return [expr {([lindex $crossings end] - [lindex $crossings 0]) / ([llength $crossings] - 1)}]
 }
 
-# Lock check: period over the window and each half, and a still vtune
-proc tone::lock_check {times tank vtune frequency start stop {tolerance 1e-4} {drift 2e-3}} {
+# Lock check: period over the window and each half, a still vtune, and vtune inside the tracking window
+#   window: the tracking window's thresholds {low high} in volts; a run that ends outside it would raise a flag
+proc tone::lock_check {times tank vtune frequency start stop {window {}} {tolerance 1e-4} {drift 2e-3}} {
+    if {[llength $window]} {
+        lassign $window low high
+        if {[llength $window] != 2 || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+            error "the tracking window \"$window\" is not two thresholds, low then high"
+        }
+    }
     set reference [expr {1.0 / $frequency}]
     set middle [expr {0.5 * ($start + $stop)}]
     set worst 0.0
@@ -150,7 +157,16 @@ proc tone::lock_check {times tank vtune frequency start stop {tolerance 1e-4} {d
     }
     set span [expr {[tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means]}]
     set locked [expr {$worst <= $tolerance && $span <= $drift}]
-    return [dict create locked $locked period_error $worst vtune_span $span]
+    set result [dict create locked $locked period_error $worst vtune_span $span still [expr {$span <= $drift}] \
+        vtune_end [lindex $means end]]
+
+    # Refuse a final vtune outside the tracking window
+    if {[llength $window]} {
+        set inside [expr {[lindex $means end] >= $low && [lindex $means end] <= $high}]
+        dict set result in_window $inside
+        dict set result locked [expr {$locked && $inside}]
+    }
+    return $result
 }
 
 # Peak amplitude from the extremes of a window

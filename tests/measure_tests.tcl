@@ -35,6 +35,7 @@ set drift [simulate drift]
 set growing [simulate startup]
 set chirp [simulate chirp]
 set ripple [simulate ripple]
+set outside [simulate outside]
 set time [raw::vector $twoTone time]
 set wave [raw::vector $twoTone v(a)]
 
@@ -57,9 +58,11 @@ check window_outside_run {
     expect_error "a window past the run" {tone::amplitude $time $wave 1.6e9 30e-9 50e-9} "*outside the run*"
 }
 
-# Lock check
-proc expect_lock {plot frequency start stop wanted what} {
-    set result [tone::lock_check [raw::vector $plot time] [raw::vector $plot v(a)] [raw::vector $plot v(vtune)] $frequency $start $stop]
+# Lock check, with the tracking window of a 1.8 V supply
+set tracking {0.36 1.44}
+proc expect_lock {plot frequency start stop wanted what {node v(vtune)}} {
+    global tracking
+    set result [tone::lock_check [raw::vector $plot time] [raw::vector $plot v(a)] [raw::vector $plot $node] $frequency $start $stop $tracking]
     if {[dict get $result locked] != $wanted} {
         error "$what: $result"
     }
@@ -80,6 +83,26 @@ check lock_refuses_drift {
 }
 check lock_accepts_vtune_ripple {
     expect_lock $ripple 1.6e9 200e-9 400e-9 1 "a still vtune with RF ripple failed the lock check"
+}
+check lock_refuses_vtune_outside_window {
+    expect_lock $outside 1.6e9 200e-9 400e-9 0 "a still vtune at 0.10 V, below the tracking window, passed the lock check"
+    expect_lock $outside 1.6e9 200e-9 400e-9 0 "a still vtune at 1.50 V, above the tracking window, passed the lock check" v(vtune_high)
+    set result [tone::lock_check [raw::vector $outside time] [raw::vector $outside v(a)] [raw::vector $outside v(vtune)] 1.6e9 200e-9 400e-9 $tracking]
+    expect_near "final vtune" [dict get $result vtune_end] 0.10 1e-6
+    expect_near "inside the window" [dict get $result in_window] 0 0
+}
+check lock_window_edges {
+    # the same still vtune of 0.10 V passes once the window reaches down to it
+    set result [tone::lock_check [raw::vector $outside time] [raw::vector $outside v(a)] [raw::vector $outside v(vtune)] 1.6e9 200e-9 400e-9 {0.09 1.44}]
+    expect_near "locked with a window that holds 0.10 V" [dict get $result locked] 1 0
+}
+check lock_window_garbled {
+    set stillTimes [raw::vector $outside time]
+    set stillTone [raw::vector $outside v(a)]
+    set still [raw::vector $outside v(vtune)]
+    expect_error "a window given high then low" {tone::lock_check $stillTimes $stillTone $still 1.6e9 200e-9 400e-9 {1.44 0.36}} "*not two thresholds*"
+    expect_error "a window of one threshold" {tone::lock_check $stillTimes $stillTone $still 1.6e9 200e-9 400e-9 {0.36}} "*not two thresholds*"
+    expect_error "a window that is not a number" {tone::lock_check $stillTimes $stillTone $still 1.6e9 200e-9 400e-9 {low 1.44}} "*not two thresholds*"
 }
 check largest_other_known_answer {
     # the 1.3 GHz tone lies 9 bins of 33.3 MHz below 1.6 GHz in a 30 ns window
