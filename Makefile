@@ -3,7 +3,7 @@
 CORNER ?= tt
 SIGNOFF = signoff
 
-.PHONY: cancel test measure-tests bench time-cancel handover-corners crossed plots layout layout-plot model rtl model-sweep model-defaults flow flow-tests clean
+.PHONY: cancel test measure-tests bench time-cancel handover-corners band-edges crossed plots layout layout-plot model rtl model-sweep model-defaults flow flow-tests clean
 
 # Cancellation at one corner, typical by default
 cancel: layout
@@ -36,6 +36,11 @@ handover-corners: layout
 	    done; \
 	done; wait
 	grep -H -E 'suppression_db|tank_others_db|locked|Error|error' build/handover/*.log
+
+# Cancellation with the interferer at 1.50 and 1.70 GHz at every corner, two runs at a time
+band-edges: layout
+	mkdir -p build
+	benches/band_edges.sh | tee build/band_edges.log
 
 # Each block's shortest bench at the crossed corners, recorded in doc/design_notes.md
 crossed: layout

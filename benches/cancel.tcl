@@ -4,11 +4,19 @@
 source [file join [file dirname [info script]] top.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 
+# Interferer at 1.60 GHz unless a make target that moves it sets another
 set interferer 1.6e9
+if {[info exists ::env(KAPLOCK_INTERFERER_HZ)]} {
+    set interferer $::env(KAPLOCK_INTERFERER_HZ)
+    if {![string is double -strict $interferer] || $interferer < 1e9 || $interferer > 2e9} {
+        error "KAPLOCK_INTERFERER_HZ is $interferer, not a frequency in hertz within the band"
+    }
+}
 set desired 1.3e9
 set upper 1.9e9
 set tones [list $interferer -35 $desired -60 $upper -60]
-set settle 500e-9
+# The locked loop must be still 400 ns after its preset
+set settle 400e-9
 set window 200e-9
 set referenceSettle 50e-9
 set referenceWindow 100e-9
@@ -18,14 +26,15 @@ set periodTolerance 1e-4
 
 top::setup
 set vdd $top::vdd
+set tracking [top::tracking_window]
 set saves {v(out_p) v(out_n) v(xk.tankp) v(xk.tankn) v(vtune) i(vdd)}
 
 # Neighbours of the chosen code only at the nominal typical run
 set nominal [expr {$::env(SIGNOFF_CORNER) eq "tt" && ![top::mismatch]}]
 
-# Find the code and vtune of 1.60 GHz from free-running runs
+# Find the code and vtune of the interferer from free-running runs
 lassign [preset::find $interferer] code vtune
-puts [format "preset: code %d, vtune %.3f V" $code $vtune]
+puts [format "interferer %.4f GHz, preset: code %d, vtune %.3f V" [expr {$interferer / 1e9}] $code $vtune]
 
 # Measure the interferer with the injection path off
 set stop [expr {$referenceSettle + $referenceWindow}]
@@ -39,31 +48,40 @@ puts [format "reference: interferer %.3f mV at the output, desired %.3f mV" \
     [expr {1e3 * [tone::magnitude $main]}] [expr {1e3 * [tone::magnitude [tone::amplitude $time $out $desired $start $stop]]}]]
 
 # Complex gain of injection_buffer at every code
-set gains [top::buffer_gains]
+set gains [top::buffer_gains $interferer]
 puts "buffer gains (dB): [join [lmap gain $gains {format %.2f [figures::db [tone::magnitude $gain]]}] { }]"
 
 # Run locked at one gain code and check the lock before any DFT
 proc locked_run {gain} {
-    global code vtune tones settle window step saves interferer main results periodTolerance
+    global code vtune tones settle window step saves interferer main results periodTolerance tracking reruns
     if {[dict exists $results $gain]} {
         return [dict get $results $gain]
     }
     set stop [expr {$settle + $window}]
     set start [expr {$stop - $window}]
 
-    # A run whose tank follows the interferer but whose vtune still creeps is run once
-    # more from where it ended, because the first preset can lie 0.1 V from the lock.
+    # A run whose tank follows the interferer but whose vtune still moves is run once more
+    # from where it ended. This is a fall-back, counted in reruns: the loop should settle in the first.
     foreach name [list locked_$gain relocked_$gain] {
         set plot [top::run $name [dict create bank $code gain $gain aux_en 1 osc_en 1 sense 1 preset 0 \
             tones $tones stop $stop step $step save $saves ic [preset::initial $vtune]]]
         set time [raw::vector $plot time]
         set tank [top::differential $plot xk.tankp xk.tankn]
-        set check [tone::lock_check $time $tank [raw::vector $plot v(vtune)] $interferer $start $stop $periodTolerance]
-        puts [format "%s: period error %.2e, vtune span %.2f mV" $name [dict get $check period_error] [expr {1e3 * [dict get $check vtune_span]}]]
-        if {[dict get $check locked] || [dict get $check period_error] > $periodTolerance} {
+        set check [tone::lock_check $time $tank [raw::vector $plot v(vtune)] $interferer $start $stop $tracking $periodTolerance]
+        puts [format "%s: period error %.2e, vtune span %.2f mV, final vtune %.3f V" $name [dict get $check period_error] \
+            [expr {1e3 * [dict get $check vtune_span]}] [dict get $check vtune_end]]
+        if {[dict get $check locked] || [dict get $check period_error] > $periodTolerance || [dict get $check still]} {
             break
         }
-        set vtune [tone::mean {*}[tone::window $time [raw::vector $plot v(vtune)] [expr {$stop - 20e-9}] $stop]]
+        if {$name eq "locked_$gain"} {
+            puts "rerun: vtune still moved at gain code $gain, so the run is repeated from its final vtune"
+            lappend reruns $gain
+        }
+        set vtune [dict get $check vtune_end]
+    }
+    if {![dict get $check in_window]} {
+        error [format "vtune ended at %.3f V, outside the tracking window (%.3f to %.3f V), at gain code %d, so no figure is printed" \
+            [dict get $check vtune_end] {*}$tracking $gain]
     }
     if {![dict get $check locked]} {
         error "the oscillator did not lock at gain code $gain, so no figure is printed"
@@ -73,12 +91,13 @@ proc locked_run {gain} {
     lassign [figures::ratio $residual $main] real imaginary
     set copy [list [expr {1.0 - $real}] [expr {-$imaginary}]]
     puts [format "locked_%d: copy %.2f dB and %.1f degrees against the main path" $gain [figures::db [tone::magnitude $copy]] [tone::phase_deg $copy]]
-    dict set results $gain [dict create plot $plot start $start stop $stop residual $residual copy $copy]
 
     # Preset the next runs where this one locked
     set vtune [tone::mean {*}[tone::window $time [raw::vector $plot v(vtune)] $start $stop]]
+    dict set results $gain [dict create plot $plot start $start stop $stop residual $residual copy $copy final [dict get $check vtune_end]]
     return [dict get $results $gain]
 }
+set reruns {}
 set results [dict create]
 
 # Trim from one locked run and the buffer's gains, then again from the predicted code,
@@ -140,5 +159,10 @@ puts "gain_1p3_db = [format %.3f [figures::gain_db [tone::magnitude [tone::ampli
 puts "gain_1p9_db = [format %.3f [figures::gain_db [tone::magnitude [tone::amplitude $time $out $upper $start $stop]] $emf]]"
 puts "power_mw = [format %.3f [expr {1e3 * $vdd * [tone::mean $cutTimes $cutSupply]}]]"
 puts "copy_phase_deg = [format %.2f [tone::phase_deg [dict get $run copy]]]"
+puts "vtune_v = [format %.4f [dict get $run final]]"
+puts "reruns = [llength $reruns]"
+if {[llength $reruns]} {
+    puts "reruns at gain codes [join $reruns {, }]"
+}
 puts "trim_code = $chosen"
 puts "locked = 1"
