@@ -1,4 +1,4 @@
-* Phase detector: gain per radian in lock, sense step and static error in acquisition
+* Phase detector: gain per radian in lock, sense step, static error in acquisition, locked null over the band
 .include ../spice/coil.spice
 .include ../spice/lna_input.spice
 .include ../spice/lna_sum.spice
@@ -9,7 +9,7 @@
 
 * The detector sits between the real blocks of its nets, as in spice/kaplock.spice, so keep
 * the coils, wire loads and mixer load here in step with it. The tank is stood in for by its
-* loss at resonance, 170 ohm per side to vdd, driven by a Norton current at 1.60 GHz.
+* loss at resonance, 170 ohm per side to vdd, driven by a Norton current at the interferer's frequency.
 
 * Reference of the acquisition error. The loop must null the detector where the tank is at resonance
 * with the interferer. There the tank's impedance is real, so its voltage is in phase with the Norton
@@ -37,10 +37,12 @@ Vlow low 0 0
 Vhigh high 0 {vdd}
 Vvtune vtune 0 {vdd/2}
 
-* RF source as in the cancel bench: -35 dBm at 1.60 GHz, -60 dBm at 1.30 and 1.90 GHz,
-* 100 ohm differential through the balun's DC block and the pads. Vac carries the AC calibration.
-Bsp emf_p acp v = 7.9527e-3*sin(1.0053096491e10*time) + 4.4721e-4*sin(8.1681408993e9*time + 0.7) + 4.4721e-4*sin(1.1938052084e10*time + 2.1)
-Bsn emf_n acn v = -7.9527e-3*sin(1.0053096491e10*time) - 4.4721e-4*sin(8.1681408993e9*time + 0.7) - 4.4721e-4*sin(1.1938052084e10*time + 2.1)
+* RF source as in the cancel bench: -35 dBm at 1.60 GHz (1.50 and 1.70 GHz in the band-edge runs),
+* -60 dBm at 1.30 and 1.90 GHz, 100 ohm differential through the balun's DC block and the pads.
+* Vac carries the AC calibration. v(fint) is the interferer's frequency in GHz, set between runs.
+Vfint fint 0 1.6
+Bsp emf_p acp v = 7.9527e-3*sin(6.283185307e9*v(fint)*time) + 4.4721e-4*sin(8.1681408993e9*time + 0.7) + 4.4721e-4*sin(1.1938052084e10*time + 2.1)
+Bsn emf_n acn v = -7.9527e-3*sin(6.283185307e9*v(fint)*time) - 4.4721e-4*sin(8.1681408993e9*time + 0.7) - 4.4721e-4*sin(1.1938052084e10*time + 2.1)
 Vacp acp 0 dc 0 ac 0
 Vacn acn 0 dc 0 ac 0 180
 Rsp emf_p balun_p 50
@@ -77,7 +79,7 @@ Xbuffer dtankp dtankn out_p out_n low high low high en ib_buffer vdd 0 injection
 Vdtp dtankp vdd dc 0 ac 0
 Vdtn dtankn vdd dc 0 ac 0 180
 * the copy of the locked cases, a Norton current into the summing output
-Bcopy out_n out_p i = v(env)*v(camp)*sin(1.0053096491e10*time + v(cph) + v(pbase) + v(pstep)*v(stair))
+Bcopy out_n out_p i = v(env)*v(camp)*sin(6.283185307e9*v(fint)*time + v(cph) + v(pbase) + v(pstep)*v(stair))
 Iaccopy out_n out_p dc 0 ac 0
 
 * tank at resonance
@@ -85,7 +87,7 @@ Rtp vdd tankp 170
 Rtn vdd tankn 170
 Cwtankp tankp 0 20f
 Cwtankn tankn 0 20f
-Blo tankn tankp i = v(env)*v(lamp)*sin(1.0053096491e10*time + v(lph) + v(pbase) + v(pstep)*v(stair))
+Blo tankn tankp i = v(env)*v(lamp)*sin(6.283185307e9*v(fint)*time + v(lph) + v(pbase) + v(pstep)*v(stair))
 Iaclo tankn tankp dc 0 ac 0
 
 * detector and pump
@@ -109,12 +111,13 @@ Vstair stair 0 pwl(0 0 100n 0 100.1n 1 140n 1 140.1n 2 180n 2 180.1n 3 220n 3 22
 Bdet qd 0 v = v(detp)-v(detn)
 
 * one-bin DFT products: A sin(wt + p) averages to A cos(p)/2 against sin and A sin(p)/2 against cos
-Btanks qts 0 v = (v(tankp)-v(tankn))*sin(1.0053096491e10*time)
-Btankc qtc 0 v = (v(tankp)-v(tankn))*cos(1.0053096491e10*time)
-Bnodeas qas 0 v = (v(ap)-v(an))*sin(1.0053096491e10*time)
-Bnodeac qac 0 v = (v(ap)-v(an))*cos(1.0053096491e10*time)
-Bouts qos 0 v = (v(out_p)-v(out_n))*sin(1.0053096491e10*time)
-Boutc qoc 0 v = (v(out_p)-v(out_n))*cos(1.0053096491e10*time)
+* the interferer's products follow v(fint); every segment holds whole periods at 1.5, 1.6 and 1.7 GHz
+Btanks qts 0 v = (v(tankp)-v(tankn))*sin(6.283185307e9*v(fint)*time)
+Btankc qtc 0 v = (v(tankp)-v(tankn))*cos(6.283185307e9*v(fint)*time)
+Bnodeas qas 0 v = (v(ap)-v(an))*sin(6.283185307e9*v(fint)*time)
+Bnodeac qac 0 v = (v(ap)-v(an))*cos(6.283185307e9*v(fint)*time)
+Bouts qos 0 v = (v(out_p)-v(out_n))*sin(6.283185307e9*v(fint)*time)
+Boutc qoc 0 v = (v(out_p)-v(out_n))*cos(6.283185307e9*v(fint)*time)
 Blows qls 0 v = (v(out_p)-v(out_n))*sin(8.1681408993e9*time)
 Blowc qlc 0 v = (v(out_p)-v(out_n))*cos(8.1681408993e9*time)
 Bupps qus 0 v = (v(out_p)-v(out_n))*sin(1.1938052084e10*time)
@@ -148,19 +151,26 @@ let delta = pi/180
 let acqsign = -1
 let locksign = -1
 let vddv = 0
-* AC calibration at 1.6 GHz, magnitude and phase (rad); index 0 acquisition, 1 lock
-let ht_m = vector(2)
-let ht_p = vector(2)
-let ha_m = vector(2)
-let ha_p = vector(2)
-let hm_m = vector(2)
-let hm_p = vector(2)
-let is_m = vector(2)
-let is_p = vector(2)
-let zs_m = vector(2)
-let zs_p = vector(2)
-let hc_m = vector(2)
-let hc_p = vector(2)
+* AC calibration, magnitude and phase (rad): index 0 acquisition at 1.6 GHz, 1 lock at 1.6 GHz,
+* 2 lock at 1.5 GHz, 3 lock at 1.7 GHz
+let fcal = vector(4)
+let fcal[0] = 1.6e9
+let fcal[1] = 1.6e9
+let fcal[2] = 1.5e9
+let fcal[3] = 1.7e9
+let fac = 0
+let ht_m = vector(4)
+let ht_p = vector(4)
+let ha_m = vector(4)
+let ha_p = vector(4)
+let hm_m = vector(4)
+let hm_p = vector(4)
+let is_m = vector(4)
+let is_p = vector(4)
+let zs_m = vector(4)
+let zs_p = vector(4)
+let hc_m = vector(4)
+let hc_p = vector(4)
 * one value per segment of the running transient
 let dseg = vector(6)
 let pseg = vector(6)
@@ -210,6 +220,13 @@ let resid = 0
 let des13 = 0
 let des19 = 0
 let lolock = 0
+* locked null and gain per radian at the band's edges: index 0 at 1.5 GHz, 1 at 1.7 GHz
+let nulledge = vector(2)
+let gedge = vector(2)
+let aim = 0
+let aims = 0
+let xoff = 0
+let edge = 0
 let xm = 0
 let dm = 0
 let slope = 0
@@ -221,8 +238,8 @@ let run = 0
 op
 let vddv = v(vdd)
 
-* ---------- AC calibration at 1.6 GHz, one source at a time ----------
-while mode lt 2
+* ---------- AC calibration, one source at a time ----------
+while mode lt 4
   if mode eq 0
     alter @vsense[dc] = 0
     alter @vramp[dc] = 0
@@ -230,10 +247,11 @@ while mode lt 2
     alter @vsense[dc] = $&vddv
     alter @vramp[dc] = $&vddv
   end
+  let fac = fcal[mode]
   * the RF EMF: node A, the main path at the output, and the injection's Norton current
   alter @vacp[acmag] = 0.5
   alter @vacn[acmag] = 0.5
-  ac lin 1 1.6e9 1.6e9
+  ac lin 1 $&fac $&fac
   let ha_m[mode] = mag(v(ap)-v(an))
   let ha_p[mode] = ph(v(ap)-v(an))
   let hm_m[mode] = mag(v(out_p)-v(out_n))
@@ -244,20 +262,20 @@ while mode lt 2
   alter @vacn[acmag] = 0
   * the tank's Norton current: tank voltage per unit current
   alter @iaclo[acmag] = 1
-  ac lin 1 1.6e9 1.6e9
+  ac lin 1 $&fac $&fac
   let ht_m[mode] = mag(v(tankp)-v(tankn))
   let ht_p[mode] = ph(v(tankp)-v(tankn))
   alter @iaclo[acmag] = 0
   * the copy's Norton current: summing output per unit current
   alter @iaccopy[acmag] = 1
-  ac lin 1 1.6e9 1.6e9
+  ac lin 1 $&fac $&fac
   let zs_m[mode] = mag(v(out_p)-v(out_n))
   let zs_p[mode] = ph(v(out_p)-v(out_n))
   alter @iaccopy[acmag] = 0
   * the copy path: summing output per unit of tank voltage through injection_buffer
   alter @vdtp[acmag] = 0.5
   alter @vdtn[acmag] = 0.5
-  ac lin 1 1.6e9 1.6e9
+  ac lin 1 $&fac $&fac
   let hc_m[mode] = mag(v(out_p)-v(out_n))
   let hc_p[mode] = ph(v(out_p)-v(out_n))
   alter @vdtp[acmag] = 0
@@ -474,6 +492,81 @@ while run lt 5
   let run = run + 1
 end
 
+* ---------- locked null at the band's edges ----------
+* Lock, uncancelled, at 1.5 and then 1.7 GHz: three phases 1 degree apart, aimed at the null of
+* 1.6 GHz turned by the copy path's change of phase. A straight line through them finds a null
+* 10 degrees away within 0.1 degree, so only an aim more than 5 degrees off is run again around it.
+* The model bench edits a copy of this deck by the exact text of the runs above (their step and
+* their drive), so the same lines are written differently here.
+alter vsense dc = $&vddv
+alter vramp dc = $&vddv
+alter vcamp dc = 0
+alter vpstep dc = $&delta
+let nseg = 3
+let tstop = 60e-9 + 40e-9*nseg
+while edge lt 2
+  let mode = edge + 2
+  let fac = fcal[mode]/1e9
+  alter vfint dc = $&fac
+  let lampv = vlock/ht_m[mode]
+  let lphv = hm_p[mode] + pi - hc_p[mode] - ht_p[mode]
+  alter vlamp dc = $&lampv
+  alter vlph dc = $&lphv
+  if aims eq 0
+    let aim = nullunc + hc_p[mode] - hc_p[1]
+  end
+  let pbasev = aim - corr - delta
+  alter vpbase dc = $&pbasev
+  tran 10ps $&tstop 0 10ps
+
+  let k = 0
+  while k lt nseg
+    let t2 = 100e-9 + 40e-9*k
+    let t1 = t2 - 20e-9
+    let md = sentinel
+    let mts = sentinel
+    let mtc = sentinel
+    let mos = sentinel
+    let moc = sentinel
+    meas tran md avg v(qd) from=$&t1 to=$&t2 > /dev/null
+    meas tran mts avg v(qts) from=$&t1 to=$&t2 > /dev/null
+    meas tran mtc avg v(qtc) from=$&t1 to=$&t2 > /dev/null
+    meas tran mos avg v(qos) from=$&t1 to=$&t2 > /dev/null
+    meas tran moc avg v(qoc) from=$&t1 to=$&t2 > /dev/null
+    let miss = (md eq sentinel) + (mts eq sentinel) + (mtc eq sentinel) + (mos eq sentinel) + (moc eq sentinel) + (t2 gt tstop)
+    if miss gt 0
+      echo "error: $&miss measures did not run at the band's edge $&edge, segment $&k"
+      let failed = failed + 1
+    end
+    let dseg[k] = md
+    let xseg[k] = ph(mts + j(mtc)) - ph(mos + j(moc)) - pi + hc_p[mode]
+    let k = k + 1
+  end
+  let xseg = ph(cos(xseg) + j(sin(xseg)))
+
+  * straight line through the three phases, each within half a turn of the aim
+  let xv = aim + ph(cos(xseg[0,2] - aim) + j(sin(xseg[0,2] - aim)))
+  let dv = dseg[0,2]
+  let xm = mean(xv)
+  let dm = mean(dv)
+  let slope = mean((xv - xm)*(dv - dm))/mean((xv - xm)*(xv - xm))
+  if slope*locksign le 0
+    echo "error: the locked null at the band's edge $&edge has the wrong slope for the loop"
+    let failed = failed + 1
+  end
+  let gedge[edge] = abs(slope)
+  let nulledge[edge] = xm - dm/slope
+  let xoff = deg*(nulledge[edge] - aim)
+  let aims = aims + 1
+  if (abs(xoff) gt 5) * (aims lt 2)
+    echo "band's edge $&edge: the null lies $&xoff degrees from its aim, so the run is repeated around it"
+    let aim = nulledge[edge]
+  else
+    let aims = 0
+    let edge = edge + 1
+  end
+end
+
 * ---------- figures ----------
 let gain_unc = 1000*gunc
 let gain_res = 1000*gres
@@ -490,6 +583,28 @@ let pump_acq = 1e6*pacq
 let pump_unc = 1e6*punc
 let pump_res = 1e6*pres
 let locked_null = deg*nullunc
+let null_low = deg*nulledge[0]
+let null_high = deg*nulledge[1]
+let nulls = vector(3)
+let nulls[0] = null_low
+let nulls[1] = locked_null
+let nulls[2] = null_high
+let null_spread = vecmax(nulls) - vecmin(nulls)
+* Phase of the tank from its injection current at which the copy opposes the main path, from the
+* AC runs: the locked tank must sit there, which sets how far the loop detunes it
+let tlock = vector(3)
+let tlock[0] = ph(cos(hm_p[2] + pi - hc_p[2] - is_p[2]) + j(sin(hm_p[2] + pi - hc_p[2] - is_p[2])))
+let tlock[1] = ph(cos(hm_p[1] + pi - hc_p[1] - is_p[1]) + j(sin(hm_p[1] + pi - hc_p[1] - is_p[1])))
+let tlock[2] = ph(cos(hm_p[3] + pi - hc_p[3] - is_p[3]) + j(sin(hm_p[3] + pi - hc_p[3] - is_p[3])))
+let tlock = deg*tlock
+let tlock_low = tlock[0]
+let tlock_mid = tlock[1]
+let tlock_high = tlock[2]
+let gain_low = 1000*gedge[0]
+let gain_high = 1000*gedge[1]
+let copy_low = deg*hc_p[2]
+let copy_mid = deg*hc_p[1]
+let copy_high = deg*hc_p[3]
 let nodea_mv = 1000*nodea
 let main_mv = 1000*mmain
 let des13_mv = 1000*des13
@@ -513,6 +628,17 @@ echo "pump_acquisition_ua_per_rad = $&pump_acq"
 echo "pump_uncancelled_ua_per_rad = $&pump_unc"
 echo "pump_residual_ua_per_rad = $&pump_res"
 echo "locked_null_deg = $&locked_null"
+echo "locked_null_1p5_deg = $&null_low"
+echo "locked_null_1p7_deg = $&null_high"
+echo "null_spread_deg = $&null_spread"
+echo "copy_path_1p5_deg = $&copy_low"
+echo "copy_path_deg = $&copy_mid"
+echo "copy_path_1p7_deg = $&copy_high"
+echo "tank_lock_phase_1p5_deg = $&tlock_low"
+echo "tank_lock_phase_deg = $&tlock_mid"
+echo "tank_lock_phase_1p7_deg = $&tlock_high"
+echo "gain_uncancelled_1p5_mv_per_rad = $&gain_low"
+echo "gain_uncancelled_1p7_mv_per_rad = $&gain_high"
 echo "acquisition_static_deg = $&acq_static"
 echo "acquisition_offset_deg = $&acq_offset"
 echo "acquisition_error_deg = $&acq_err"
