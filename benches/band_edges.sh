@@ -43,7 +43,9 @@ for corner in $corners; do
             printf "%-12s %10s %10s %9s %6s %6s %9s %9s\n" "$name" "$(figure suppression_db "$line")" "$(figure copy_phase_deg "$line")" \
                 "$(figure vtune_v "$line")" "$(figure trim_code "$line")" "$(figure reruns "$line")" "$seconds" "$failures"
         else
-            reason=${line#cancel $corner: }
+            # The bench's own message stands above the Tcl trace in its log
+            reason=$(grep -h -B 1 -m 1 "^    while executing" "$folder/$name"/spec/cancel/*/command.log 2>/dev/null | head -n 1)
+            reason=${reason:-${line#cancel $corner: }}
             printf "%-12s %10s %10s %9s %6s %6s %9s %9s  %s\n" "$name" none none none none none "$seconds" "$failures" \
                 "${reason:-no figures: see $log}"
         fi
