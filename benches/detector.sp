@@ -226,6 +226,7 @@ let gedge = vector(2)
 let aim = 0
 let aims = 0
 let xoff = 0
+let dcopy = 0
 let edge = 0
 let xm = 0
 let dm = 0
@@ -512,8 +513,10 @@ while edge lt 2
   let lphv = hm_p[mode] + pi - hc_p[mode] - ht_p[mode]
   alter vlamp dc = $&lampv
   alter vlph dc = $&lphv
+  * the copy path's change of phase within half a turn, for the first aim
+  let dcopy = ph(cos(hc_p[mode] - hc_p[1]) + j(sin(hc_p[mode] - hc_p[1])))
   if aims eq 0
-    let aim = nullunc + hc_p[mode] - hc_p[1]
+    let aim = nullunc + dcopy
   end
   let pbasev = aim - corr - delta
   alter vpbase dc = $&pbasev
@@ -602,9 +605,10 @@ let tlock_mid = tlock[1]
 let tlock_high = tlock[2]
 let gain_low = 1000*gedge[0]
 let gain_high = 1000*gedge[1]
-let copy_low = deg*hc_p[2]
+* the copy path at the band's edges within half a turn of its phase at 1.6 GHz
 let copy_mid = deg*hc_p[1]
-let copy_high = deg*hc_p[3]
+let copy_low = copy_mid + deg*ph(cos(hc_p[2] - hc_p[1]) + j(sin(hc_p[2] - hc_p[1])))
+let copy_high = copy_mid + deg*ph(cos(hc_p[3] - hc_p[1]) + j(sin(hc_p[3] - hc_p[1])))
 let nodea_mv = 1000*nodea
 let main_mv = 1000*mmain
 let des13_mv = 1000*des13
