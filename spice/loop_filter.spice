@@ -16,7 +16,9 @@ XMIN preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 
 
 * mid-supply divider, powered only while preset is high
 * 2.2 kohm source for 20 pF settles within 10 mV in 0.3 us
-XMDP dtop preset_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Regular-Vt top switch: an lvt one leaks enough at ff_hot to float mid near vdd while
+* preset is low, and the lvt preset switches then leak 2 to 3 uA into vtune.
+XMDP dtop preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XRDT dtop mid vss sky130_fd_pr__res_high_po_0p35 l=3.6
 XRDB mid dbot vss sky130_fd_pr__res_high_po_0p35 l=3.6
 XMDN dbot preset vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
