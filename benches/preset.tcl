@@ -4,42 +4,29 @@ namespace eval preset {
     variable low 0.30
     variable high 0.70
     variable startup 100e-9
-    variable dwell 40e-9
     variable measure 20e-9
     variable filterNode xk.xfilter.c1
     variable codeStep 0.017
 }
 
 # Free-running frequency at the two thresholds and mid-window for one code
+# Each level is a run of its own with vtune held from the start, so the varactor
+# gates start from their operating point and carry no part of a vtune step.
 proc preset::sweep {code} {
     variable low
     variable high
     variable startup
-    variable dwell
     variable measure
     set vdd $top::vdd
     set levels [list [expr {$low * $vdd}] [expr {0.5 * $vdd}] [expr {$high * $vdd}]]
-
-    # Hold vtune at each level in turn
-    set points [list 0 [lindex $levels 0]]
-    set ends {}
-    set time $startup
-    foreach level $levels {
-        if {[llength $ends]} {
-            lappend points [format %.4g $time] [lindex $points end] [format %.4g [expr {$time + 1e-9}]] $level
-            set time [expr {$time + $dwell}]
-        }
-        lappend ends $time
-    }
-    set stop [lindex $ends end]
     set kick [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]]
-    set plot [top::run free_$code [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 \
-        vtune [join $points { }] ic $kick stop $stop step 25e-12 save {v(xk.tankp) v(xk.tankn)}]]
-    set time [raw::vector $plot time]
-    set tank [top::differential $plot xk.tankp xk.tankn]
     set frequencies {}
-    foreach end $ends {
-        lappend frequencies [expr {1.0 / [tone::period $time $tank [expr {$end - $measure}] $end]}]
+    foreach level $levels name {low middle high} {
+        set plot [top::run free_${code}_$name [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 \
+            vtune "0 $level" ic $kick stop $startup step 25e-12 save {v(xk.tankp) v(xk.tankn)}]]
+        set time [raw::vector $plot time]
+        set tank [top::differential $plot xk.tankp xk.tankn]
+        lappend frequencies [expr {1.0 / [tone::period $time $tank [expr {$startup - $measure}] $startup]}]
     }
     puts [format "code %d: %s GHz at vtune %s V" $code [join [lmap f $frequencies {format %.4f [expr {$f / 1e9}]}] /] \
         [join [lmap v $levels {format %.3f $v}] /]]

@@ -1,45 +1,45 @@
 #!/usr/bin/env tclsh
-# Tuning, start-up and lock-range bench
+# Tuning, slope, start-up and lock-range bench
 
 source [file join [file dirname [info script]] top.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 
 top::setup
 set vdd $top::vdd
+set start 100e-9
 set settleCode 8e-9
-set measure 12e-9
+set measure 10e-9
 set step 15e-12
 set saves {v(xk.tankp) v(xk.tankn)}
+set kick [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]]
 
-# Step every code through both thresholds in one free-running run
+# Step every code through one free-running run at each threshold
+# vtune is held for the whole run, so the varactor gates start from their own
+# operating point and never carry part of a vtune step.
 set levels [list [expr {$preset::low * $vdd}] [expr {$preset::high * $vdd}]]
-set time 100e-9
-set vtunePoints [list 0 [lindex $levels 0]]
+set time $start
 set bankSteps {}
 set windows {}
 for {set code 0} {$code <= 15} {incr code} {
-    foreach level $levels {
-        lappend vtunePoints [format %.5g $time] [lindex $vtunePoints end] [format %.5g [expr {$time + 0.5e-9}]] $level
-        set time [expr {$time + $settleCode}]
-        lappend windows $code $time [expr {$time + $measure}]
-        set time [expr {$time + $measure}]
-    }
+    set time [expr {$time + $settleCode}]
+    lappend windows $code $time [expr {$time + $measure}]
+    set time [expr {$time + $measure}]
     lappend bankSteps $time
 }
 set stop $time
-
-# Bank bits rise one by one at the end of each code's dwell
-set settings [dict create bank 0 gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune [join $vtunePoints { }] \
-    ic [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]] stop $stop step $step save $saves]
-for {set unit 0} {$unit < 15} {incr unit} {
-    dict set settings bank_steps $unit [list 0 0 [lindex $bankSteps $unit] 1]
-}
-set plot [top::run tuning $settings]
-set times [raw::vector $plot time]
-set tank [top::differential $plot xk.tankp xk.tankn]
 set ranges [dict create]
-foreach {code from to} $windows {
-    dict lappend ranges $code [expr {1.0 / [tone::period $times $tank $from $to]}]
+foreach level $levels name {tuning_low tuning_high} {
+    set settings [dict create bank 0 gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune "0 $level" \
+        ic $kick stop $stop step $step save $saves]
+    for {set unit 0} {$unit < 15} {incr unit} {
+        dict set settings bank_steps $unit [list 0 0 [lindex $bankSteps $unit] 1]
+    }
+    set plot [top::run $name $settings]
+    set times [raw::vector $plot time]
+    set tank [top::differential $plot xk.tankp xk.tankn]
+    foreach {code from to} $windows {
+        dict lappend ranges $code [expr {1.0 / [tone::period $times $tank $from $to]}]
+    }
 }
 dict for {code pair} $ranges {
     puts [format "code %2d: %.4f to %.4f GHz" $code {*}[lmap f $pair {expr {$f / 1e9}}]]
@@ -81,14 +81,19 @@ if {$best eq ""} {
     error "no code reaches 1.60 GHz between the thresholds"
 }
 set code [lindex $best 0]
+set pair [dict get $ranges $code]
+puts [format "code %d, free-running: %.1f MHz/V from the lower to the upper search threshold" $code \
+    [expr {([lindex $pair 1] - [lindex $pair 0]) / 1e6 / ([lindex $levels 1] - [lindex $levels 0])}]]
 
-# Acquisition tank against vtune, from small-signal runs with osc_en low
-set shares {0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}
+# Acquisition tank over the whole supply, from small-signal runs with osc_en low
+set shares {}
+for {set i 0} {$i <= 40} {incr i} {
+    lappend shares [format %.3f [expr {$i * 0.025}]]
+}
 set sweepLevels [lmap share $shares {expr {$share * $vdd}}]
 for {set attempt 0} {$attempt < 3} {incr attempt} {
-    lassign [top::tank_sweep acquisition_$code $code $sweepLevels 1.2e9 2.1e9 361] frequencies ratios
+    lassign [top::tank_sweep acquisition_$code $code $sweepLevels 1.2e9 2.1e9 721] frequencies ratios
     set resonances [lmap ratio $ratios {figures::peak $frequencies $ratio}]
-    puts [format "code %d, acquisition tank: %s GHz" $code [join [lmap f $resonances {format %.4f [expr {$f / 1e9}]}] /]]
     set acquisition [preset::vtune_of [list $sweepLevels $resonances] 1.6e9]
     if {$acquisition ne "" && abs($acquisition / $vdd - 0.5) <= 0.2} {
         break
@@ -98,9 +103,35 @@ for {set attempt 0} {$attempt < 3} {incr attempt} {
 if {$acquisition eq ""} {
     error "the acquisition tank of code $code does not reach 1.60 GHz between [lindex $shares 0] and [lindex $shares end] of vdd"
 }
-set steepest [figures::steepest $sweepLevels $resonances]
-puts [format "code %d: acquisition at 1.60 GHz with vtune %.3f V, steepest slope at %.3f V" $code $acquisition $steepest]
-puts "varactor_offset = [format %.4f [expr {abs($steepest / $vdd - 0.5)}]]"
+foreach share $shares resonance $resonances {
+    puts [format "code %d, acquisition tank at %.3f vdd: %.4f GHz" $code $share [expr {$resonance / 1e9}]]
+}
+puts [format "code %d: acquisition at 1.60 GHz with vtune %.3f V" $code $acquisition]
+
+# Tuning slope of the acquisition tank, in MHz/V
+set slopes [figures::slopes $sweepLevels $resonances]
+foreach {name share} {lower_tracking 0.2 lower_search 0.3 middle 0.5 upper_search 0.7 upper_tracking 0.8} {
+    puts [format "slope_%s_mhz_per_v = %.1f" $name [expr {[figures::slope_at $slopes [expr {$share * $vdd}]] / 1e6}]]
+}
+puts "slope_ratio = [format %.3f [figures::slope_ratio $slopes [expr {$preset::low * $vdd}] [expr {$preset::high * $vdd}]]]"
+puts "edge_slope_ratio = [format %.3f [figures::edge_ratio $slopes [list [expr {0.2 * $vdd}] [expr {0.8 * $vdd}]]]]"
+set half [figures::half_swing $shares $resonances]
+puts [format "code %d: half the capacitance swing at %.3f vdd" $code $half]
+puts "varactor_offset = [format %.4f [expr {abs($half - 0.5)}]]"
+
+# Frequency creep after a vtune step of 0.05 vdd at mid-window, free-running
+set stepAt 100e-9
+set stop [expr {$stepAt + 1.005e-6}]
+set vtunePoints [list 0 [expr {0.5 * $vdd}] [format %.5g $stepAt] [expr {0.5 * $vdd}] [format %.5g [expr {$stepAt + 0.5e-9}]] [expr {0.55 * $vdd}]]
+set plot [top::run creep [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune [join $vtunePoints { }] \
+    ic $kick stop $stop step 25e-12 save $saves]]
+set times [raw::vector $plot time]
+set tank [top::differential $plot xk.tankp xk.tankn]
+set early [expr {1.0 / [tone::period $times $tank [expr {$stepAt + 15e-9}] [expr {$stepAt + 25e-9}]]}]
+set late [expr {1.0 / [tone::period $times $tank [expr {$stepAt + 995e-9}] [expr {$stepAt + 1005e-9}]]}]
+puts [format "code %d, vtune 0.50 to 0.55 vdd: %.4f GHz after 20 ns, %.4f GHz after 1 us, %+.3f MHz" $code \
+    [expr {$early / 1e9}] [expr {$late / 1e9}] [expr {($late - $early) / 1e6}]]
+puts "step_creep_mhz = [format %.3f [expr {abs($late - $early) / 1e6}]]"
 
 # Lock range at -35 dBm from a chirp through 1.60 GHz, vtune held where acquisition leaves it
 set level $acquisition
@@ -110,8 +141,7 @@ set span 70e6
 set rate [expr {100e6 / 600e-9}]
 set stop [expr {$begin + 2 * $span / $rate}]
 set plot [top::run lock_range [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune "0 $level" \
-    chirp [list [expr {1.6e9 - $span}] $rate -35 $begin] \
-    ic [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]] stop $stop step $step save $saves]]
+    chirp [list [expr {1.6e9 - $span}] $rate -35 $begin] ic $kick stop $stop step $step save $saves]]
 set times [raw::vector $plot time]
 set tank [top::differential $plot xk.tankp xk.tankn]
 set free [expr {1.0 / [tone::period $times $tank 60e-9 $begin]}]

@@ -7,14 +7,14 @@ set invNW 0.65;  set invPW 1.3;   set invL 0.15
 set releaseW 1;  set releaseL 0.15
 set rampL 30;    set rampC 15
 set outL 30;     set outC 15
-set halfL 19.2;  set replicaRL 99
+set varW 5;      set varL 0.5;    set varUnits {12 12 14 14}
+set coupleC 30;  set gateRL 100
 set replicaW 5;  set replicaL 0.5; set replicaM 20
-set biasC 10
-set coupleC 42;  set gateRL 20
-set varW 5;      set varL 0.5;    set varM 40
+set followerM 20; set loadL 7.3;  set feedL 200
+set dividerL {9.67 6.56 3.56 6.8 14.71}
 set fixedC 16.2
-set fixedW 5;    set fixedL 1;    set fixedM 22
-set unitC 9.8
+set fixedW 5;    set fixedL 1;    set fixedM 4
+set unitC 10.1
 set switchW 5;   set switchL 0.15; set switchM 12
 set holdW 0.42;  set holdL 0.15
 set bits 15
@@ -72,10 +72,13 @@ proc riser {x y1 from y2 to} {
 }
 
 # Place a poly resistor in segments of at most maxBody, top head at a point
-# The segments stand 2 um apart and join head to head; returns the free bottom head.
-proc resistor {x yTop length} {
+# The segments stand 2 um apart and join head to head; returns the free head.
+proc resistor {x yTop length {longest {}}} {
     global maxBody
-    set count [expr {int(ceil(double($length) / $maxBody))}]
+    if {$longest eq ""} {
+        set longest $maxBody
+    }
+    set count [expr {int(ceil(double($length) / $longest))}]
     set body [expr {double($length) / $count}]
     set yBottom [expr {$yTop - $body - 2.0}]
     for {set i 0} {$i < $count} {incr i} {
@@ -160,7 +163,9 @@ load ilo_core
 # bank rows
 puts "ilo_core: bank rows"
 set pitch [expr {ceil(2 * $unitC + 6.2) / 2.0}]
-set inner [expr {ceil($fixedC / 2.0 + $unitC / 2.0 + 2.5)}]
+# The fixed MIM's capm sits 0.73 um off its centre, and the kit keeps a capm
+# 1.34 um from any unrelated metal3, such as the first unit's bottom plate.
+set inner [expr {ceil($fixedC / 2.0 + 0.73 + 1.34 + $unitC / 2.0 + 0.93)}]
 set rowHalf [expr {$inner + ($bits + 1) * $pitch + $pitch / 2.0}]
 set busTop [expr {1.6 + ($bits - 1) * 0.8}]
 set yHold [expr {$busTop + 3.0}]
@@ -261,11 +266,8 @@ rect m4 [expr {$fixedC / 2.0 + 0.45}] $yTank [expr {$fixedC / 2.0 + 0.9}] $yFixe
 puts "ilo_core: core rows"
 set yPair -9.0
 set yTail [expr {$yPair - 8}]
-set yVar [expr {$yTail - 8}]
-set yGatep [expr {$yTail - 3.5}]
-set yGaten [expr {$yVar - 4}]
+set yVar [expr {$yTail - 12}]
 set pairPitch [expr {2 * [halfWidth $pairL [expr {($pairM + 1) / 2}]] + 2.0}]
-set varPitch [expr {2 * [halfWidth $varL [expr {($varM + 1) / 2}]] + 1.5}]
 
 # Draw the tank lines above and below the pair
 set tankReach [expr {2 * $pairPitch + 1.5}]
@@ -355,88 +357,105 @@ foreach x {-6.5 6.5} {
     riser $x $yCentreTap 3 [expr {$yTail - 0.45}] 2
 }
 
-# Place the varactors, ABBA, both ends on vtune
-set varHalf [expr {2 * $varPitch}]
-rect m2 -$varHalf [expr {$yVar - 0.4}] $varHalf [expr {$yVar + 0.4}]
-pin vtune m2 0 $yVar
-foreach block {0 1 2 3} half {p n n p} {
-    set centre [expr {($block - 1.5) * $varPitch}]
-    set side [expr {$half eq "p" ? "top" : "bottom"}]
-    set fingers [expr {$block < 2 ? $varM / 2 : $varM - $varM / 2}]
-    set columns [mos sky130_fd_pr__nfet_01v8 $centre $yVar $varW $varL $fingers $side]
-    strap $columns 0 $yVar 0.8 1
-    foreach x [list [expr {$centre - 3}] [expr {$centre + 3}]] {
-        if {$half eq "p"} {
-            riser $x [expr {$yVar + $varW / 2.0 + 0.33}] 1 $yGatep 3
-        } else {
-            riser $x [expr {$yVar - $varW / 2.0 - 0.33}] 1 $yGaten 3
-        }
-    }
-}
-
-# Place the coupling MIMs in units no larger than the kit generator allows
-set split [expr {int(ceil(double($coupleC) / $maxMim))}]
-set unit [expr {double($coupleC) / $split}]
-set gridX [expr {$unit + 2.5}]
-set gridY [expr {$unit + 1.2}]
-set gridWidth [expr {($split - 1) * $gridX + $unit + 1.86}]
-set gridHeight [expr {($split - 1) * $gridY + $unit + 0.4}]
-set gridInner [expr {$fixedOuter + 3}]
-set gridTop -3.0
-foreach side {-1 1} yGate [list $yGatep $yGaten] {
-    set flip [expr {$side < 0 ? 0 : "h"}]
-    set left [expr {$side < 0 ? -$gridInner - $gridWidth : $gridInner}]
-    rect m3 $left [expr {$gridTop - $gridHeight}] [expr {$left + $gridWidth}] $gridTop
-    for {set i 0} {$i < $split} {incr i} {
-        set x [expr {$left + $unit / 2.0 + 0.93 + $i * $gridX}]
-        for {set j 0} {$j < $split} {incr j} {
-            place sky130_fd_pr__cap_mim_m3_1 $x [expr {$gridTop - $unit / 2.0 - 0.2 - $j * $gridY}] $flip w $unit l $unit
-        }
-
-        # Rise to the top plate of the bank unit above
-        set stub [expr {$side * ($inner + round((abs($x) - $inner) / $pitch) * $pitch) - $side}]
-        rect m4 [expr {$stub - 2}] [expr {$gridTop - $gridHeight + 0.5}] [expr {$stub + 2}] [expr {$yUnit - $unitC / 2.0 + 0.5}]
-    }
-    rect m3 [expr {-$side * $varHalf}] [expr {$yGate - 0.4}] [expr {$side * $gridInner}] [expr {$yGate + 0.4}]
-}
-
-# Place the gate resistors from vbias
-set gateX [expr {$varHalf + 5}]
-set yVbias [expr {$yGatep - $gateRL - 2.0}]
-foreach side {-1 1} {
-    set x [expr {$side * $gateX}]
-    place sky130_fd_pr__res_high_po_0p35 $x [expr {$yGatep - $gateRL / 2.0 - 1.0}] 0 w 0.35 l $gateRL guard 0
-    stack $x $yGatep 1 3 0 0 1
-    stack $x $yVbias 1 2 0 0 1
-}
-rect m3 [expr {$gateX - 0.4}] $yGaten [expr {$gateX + 0.4}] $yGatep
-set halfX [expr {$rowHalf - 6.25}]
-set replicaX [expr {$halfX - 5}]
-set replicaEnd [expr {$replicaX - 2.0 * (int(ceil(double($replicaRL) / $maxBody)) - 1)}]
-rect m2 -$gateX [expr {$yVbias - 0.3}] $replicaEnd [expr {$yVbias + 0.3}]
-
-# Run vss and vdd down both ends from the bank rails
+# varactor row
+puts "ilo_core: varactor row"
 set vssX [expr {$rowHalf - 1.25}]
 set vddX [expr {$rowHalf - 3.25}]
-set yBottomRail [expr {$yVbias - 8.0}]
-foreach side {-1 1} {
-    rect m3 [expr {$side * $vssX - 0.5}] $yBottomRail [expr {$side * $vssX + 0.5}] [expr {$ySwitch - 1.2}]
-    rect m3 [expr {$side * $vddX - 0.4}] -3.2 [expr {$side * $vddX + 0.4}] [expr {$yHold - 1.4}]
-    stack [expr {$side * $vssX}] [expr {$ySwitch - 1.2}] 2 3 0.8
-    stack [expr {$side * $vssX}] [expr {$yTail - 0.45}] 2 3 0.8
-    stack [expr {$side * $vddX}] [expr {$yHold - 1.4}] 2 3 0.6
-}
-pin vss m2 [expr {3 - $vssX}] [expr {$ySwitch - 1.2}]
-pin vdd m2 [expr {3 - $vddX}] [expr {$yHold - 1.4}]
-pin tankp m4 -20 $yTank
-pin tankn m4 20 $yTank
 
-# ramp and bias sides
-puts "ilo_core: ramp and bias sides"
+# Each half holds n1 p1 n2 p2 n3 p3 n4 p4 from the centre outwards, so every
+# group's p and n halves share the centre as centroid. Groups 1 and 2 have their
+# channels on vtune and take the inner places, groups 3 and 4 on shift the outer.
+set yTrackP {}
+set yTrackN {}
+foreach k {0 1 2 3} {
+    lappend yTrackP [expr {$yVar + 7.8 - 0.8 * $k}]
+    lappend yTrackN [expr {$yVar - 5.5 - 0.8 * $k}]
+}
+set yShiftLine [expr {$yVar + 3.6}]
+set yVtuneLine [expr {$yVar - 3.6}]
+set yRowTap [expr {$yVar - 4.5}]
+set yStrapP [expr {$yVar + $varW / 2.0 + 0.33}]
+set yStrapN [expr {$yVar - $varW / 2.0 - 0.33}]
+
+# Find each block's centre, leaving a wider gap where vtune meets shift
+set blocks {}
+set x -0.75
+foreach {half group} {n 1 p 1 n 2 p 2 n 3 p 3 n 4 p 4} {
+    set fingers [expr {[lindex $varUnits $group-1] / 2}]
+    set width [expr {2 * [halfWidth $varL $fingers]}]
+    if {$group == 3 && $half eq "n"} {
+        set x [expr {$x - 1.5}]
+    }
+    lappend blocks [list $half $group $fingers [expr {$x - $width / 2.0}]]
+    set x [expr {$x - $width - 1.5}]
+}
+set rowEnd [expr {-$x - 1.5}]
+
+# Place both halves, gates strapped to the top (p) or bottom (n)
+set risers [dict create]
+set segments [dict create]
+foreach side {-1 1} {
+    foreach block $blocks {
+        lassign $block half group fingers centre
+        set centre [expr {-$side * $centre}]
+        set columns [mos sky130_fd_pr__nfet_01v8 $centre $yVar $varW $varL $fingers [expr {$half eq "p" ? "top" : "bottom"}]]
+        strap $columns 0 $yVar 0.8 1
+        set net [expr {$group < 3 ? "vtune" : "shift$side"}]
+        dict lappend segments $net [lindex $columns 0] [lindex $columns end]
+        set quarter [expr {([lindex $columns end] - [lindex $columns 0]) / 4.0}]
+        foreach x [list [expr {$centre - $quarter}] [expr {$centre + $quarter}]] {
+            if {$half eq "p"} {
+                stack $x $yStrapP 1 2
+                rect m2 [expr {$x - 0.13}] $yStrapP [expr {$x + 0.13}] [lindex $yTrackP $group-1]
+                stack $x [lindex $yTrackP $group-1] 2 3
+            } else {
+                stack $x $yStrapN 1 2
+                rect m2 [expr {$x - 0.13}] [lindex $yTrackN $group-1] [expr {$x + 0.13}] $yStrapN
+                stack $x [lindex $yTrackN $group-1] 2 3
+            }
+            dict lappend risers $half$group $x
+        }
+    }
+}
+
+# Join each channel segment's straps across its gaps
+dict for {net ends} $segments {
+    set from [tcl::mathfunc::min {*}$ends]
+    set to [tcl::mathfunc::max {*}$ends]
+    rect m2 $from [expr {$yVar - 0.4}] $to [expr {$yVar + 0.4}]
+    dict set segments $net [list $from $to]
+}
+pin vtune m2 0 $yVar
+
+# Take vtune below the row and shift above it through the gaps where they meet
+lassign [dict get $segments vtune] vtuneLeft vtuneRight
+set vtuneX [expr {$vtuneRight + 0.75}]
+rect m2 $vtuneRight [expr {$yVar - 0.4}] [expr {$vtuneX + 0.16}] [expr {$yVar + 0.4}]
+stack $vtuneX $yVar 1 2
+rect m1 [expr {$vtuneX - 0.13}] $yVtuneLine [expr {$vtuneX + 0.13}] $yVar
+foreach side {-1 1} {
+    lassign [dict get $segments shift$side] from to
+    set innerEnd [expr {$side < 0 ? $to : $from}]
+    set shiftX [expr {$innerEnd - $side * 0.75}]
+    rect m2 [expr {min($innerEnd, $shiftX - 0.16)}] [expr {$yVar - 0.4}] [expr {max($innerEnd, $shiftX + 0.16)}] [expr {$yVar + 0.4}]
+    stack $shiftX $yVar 1 2
+    rect m1 [expr {$shiftX - 0.13}] $yVar [expr {$shiftX + 0.13}] $yShiftLine
+    lappend shiftEnds $shiftX
+}
+
+# Tap the substrate under the row, tied to vss at the left end
+box values [um [expr {-$rowEnd - 1.1}]] [um [expr {$yRowTap - 0.085}]] [um $rowEnd] [um [expr {$yRowTap + 0.085}]]
+sky130::subconn_draw
+set tapX [expr {-$rowEnd - 0.8}]
+stack $tapX $yRowTap 0 1
+rect m1 [expr {$tapX - 0.13}] $yRowTap [expr {$tapX + 0.13}] [expr {$yTail - 0.45}]
+stack $tapX [expr {$yTail - 0.45}] 1 2
+
+# ramp side
+puts "ilo_core: ramp side"
 
 # Route ib and tailgate out to the ramp side
-set gridOuter [expr {$gridInner + $gridWidth}]
-set rampX [expr {-$gridOuter - 5}]
+set rampX [expr {-$rowEnd - 39.0}]
 rect m2 $rampX [expr {$yTail + 0.25}] $ibX [expr {$yTail + 0.65}]
 pin ib m2 [expr {$rampX + 1}] [expr {$yTail + 0.45}]
 set yTailgateLine [expr {$yTail - 1.33}]
@@ -520,57 +539,295 @@ for {set x [expr {$outX + 3.5}]} {$x < $rampX - 3} {set x [expr {$x + 4}]} {
     stack $x [expr {$yTail - 0.45}] 0 2
 }
 
-# Place the divider and the replica resistor from vdd
-lassign [resistor $halfX -3.0 $halfL] endX yHalfTop
-lassign [resistor $halfX [expr {$yHalfTop - 3.0}] $halfL] endX yHalfBottom
-rect m1 [expr {$halfX - 0.125}] [expr {$yHalfTop - 3.0}] [expr {$halfX + 0.125}] $yHalfTop
-set yHalf [expr {$yHalfTop - 1.5}]
-stack $halfX -3.0 1 3 0 0 1
-stack $halfX $yHalfBottom 1 2 0 0 1
-rect m2 $halfX [expr {$yHalfBottom - 0.3}] $vssX [expr {$yHalfBottom + 0.3}]
-stack $vssX $yHalfBottom 2 3 0.8
-lassign [resistor $replicaX -3.0 $replicaRL] endX endY
-stack $replicaX -3.0 1 3 0 0 1
-rect m3 $replicaX -3.4 $vddX -2.6
-stack $endX $endY 1 2 0 0 1
-rect m2 [expr {$endX - 0.13}] $yVbias [expr {$endX + 0.13}] $endY
+# gate feeds and bias
+puts "ilo_core: gate feeds and bias"
 
-# Place the replica, diode-connected on vbias, source on half
-set replicaHalf [halfWidth $replicaL $replicaM]
-set replicaMosX [expr {$replicaEnd - 4 - $replicaHalf}]
-set yReplica -30.0
-set columns [mos sky130_fd_pr__nfet_01v8 $replicaMosX $yReplica $replicaW $replicaL $replicaM bottom]
-strap $columns 0 [expr {$yReplica - 1.2}]
-strap $columns 1 [expr {$yReplica + 1.2}] 0.4 2 {} $halfX
-stack $halfX $yHalf 1 2 0 0 1
-rect m2 [expr {$halfX - 0.13}] [expr {$yReplica + 1.2}] [expr {$halfX + 0.13}] $yHalf
-set yReplicaGate [expr {$yReplica - $replicaW / 2.0 - 0.33}]
-stack $replicaMosX $yReplicaGate 1 2
-rect m2 [expr {$replicaMosX - 0.13}] $yReplicaGate [expr {$replicaMosX + 0.13}] [expr {$yReplica - 1.2}]
-set x [lindex $columns 0]
-rect m2 [expr {$x - 0.13}] $yVbias [expr {$x + 0.13}] [expr {$yReplica - 1.2}]
+# Each group's coupling MIM is a block of 3 x 3 units under the row. The inner
+# top block is reached straight down, the outer top one over a jog, the inner
+# bottom one down the centre channel and the outer bottom one down the outer edge.
+set quadrants {1 {0 0} 2 {1 0} 3 {0 1} 4 {1 1}}
+set slots {1 1 2 2 3 0 4 3}
+set mimPitch [expr {$coupleC + 3.1}]
+set plateX [expr {$coupleC / 2.0 + 0.93}]
+set plateY [expr {$coupleC / 2.0 + 0.2}]
+set innerEdge 3.0
+set channelX 1.5
+set yResistor [expr {[lindex $yTrackN end] - 3.0}]
+set gateBody [expr {$gateRL / 3.0}]
+set yRef {}
+foreach k {0 1 2 3} {
+    lappend yRef [expr {$yResistor - 0.8 * 3 - $gateBody - 2.0 - 1.4 - 0.8 * $k}]
+}
+set yFieldTop [expr {[lindex $yRef end] - 4.0}]
+set yJog [dict create 3 [expr {$yFieldTop + 4.5}] 2 [expr {$yFieldTop + 3.7}] 4 [expr {$yFieldTop + 2.9}]]
+set yTab [expr {$yFieldTop + 1.3}]
 
-# Tap the substrate below the replica through the bias MIM's bottom plate
-set yReplicaTap [expr {$yReplica - $replicaW / 2.0 - 3.0}]
-box values [um [expr {$replicaMosX - $replicaHalf - 1.5}]] [um [expr {$yReplicaTap - 0.085}]] [um [expr {$replicaMosX + $replicaHalf}]] [um [expr {$yReplicaTap + 0.085}]]
+# Return the centre of a field column or row, with a wider gap between the blocks
+proc fieldColumn {i} {
+    global innerEdge plateX mimPitch
+    return [expr {$innerEdge + $plateX + $i * $mimPitch + ($i >= 3 ? 1.0 : 0.0)}]
+}
+proc fieldRow {j} {
+    global yFieldTop plateY mimPitch
+    return [expr {$yFieldTop - $plateY - $j * $mimPitch - ($j >= 3 ? 1.0 : 0.0)}]
+}
+
+# Place the units, tie their top plates to the tank on m5, and sheet each block's bottom plates
+foreach side {-1 1} {
+    set flip [expr {$side < 0 ? 0 : "h"}]
+    for {set i 0} {$i < 6} {incr i} {
+        set x [expr {$side * [fieldColumn $i]}]
+        set top [expr {$x + $side * 0.73}]
+        for {set j 0} {$j < 6} {incr j} {
+            set y [fieldRow $j]
+            place sky130_fd_pr__cap_mim_m3_1 $x $y $flip w $coupleC l $coupleC
+            box values [um [expr {$top - 0.8}]] [um [expr {$y - 0.8}]] [um [expr {$top + 0.8}]] [um [expr {$y + 0.8}]]
+            sky130::via4_draw
+        }
+        rect m5 [expr {$top - 1.5}] [expr {[fieldRow 5] - 1.0}] [expr {$top + 1.5}] [expr {$yFieldTop + 2.3}]
+    }
+    rect m5 [expr {$side * $innerEdge}] [expr {$yFieldTop + 0.3}] [expr {$side * ([fieldColumn 5] + $plateX)}] [expr {$yFieldTop + 2.3}]
+    dict for {group place} $quadrants {
+        lassign $place outer bottom
+        set x1 [expr {$side * ([fieldColumn [expr {3 * $outer}]] - $plateX)}]
+        set x2 [expr {$side * ([fieldColumn [expr {3 * $outer + 2}]] + $plateX)}]
+        set y1 [expr {[fieldRow [expr {3 * $bottom + 2}]] - $plateY}]
+        set y2 [expr {$bottom ? [fieldRow [expr {3 * $bottom}]] + $plateY : $yTab}]
+        rect m3 $x1 $y1 $x2 $y2
+    }
+}
+
+# Drop the tank lines to the field buses on m5
+foreach side {-1 1} {
+    set x [expr {$side * ($tankReach + 0.85)}]
+    set y [expr {$yPair - $side * 4.0}]
+    box values [um [expr {$x - 0.8}]] [um [expr {$y - 0.8}]] [um [expr {$x + 0.8}]] [um [expr {$y + 0.8}]]
+    sky130::via4_draw
+    rect m5 [expr {$x - 1.0}] [expr {$yFieldTop + 0.3}] [expr {$x + 1.0}] [expr {$y + 0.8}]
+}
+
+# Run each gate track to its drop and down to its block
+foreach side {-1 1} half {p n} tracks [list $yTrackP $yTrackN] {
+    foreach group {1 2 3 4} {
+        set xs [dict get $risers $half$group]
+        set yTrack [lindex $tracks $group-1]
+        set drop [expr {$side * ($rowEnd + 2.0 + 1.2 * [dict get $slots $group])}]
+        rect m3 [expr {min($drop, [tcl::mathfunc::min {*}$xs]) - 0.2}] [expr {$yTrack - 0.2}] \
+            [expr {max($drop, [tcl::mathfunc::max {*}$xs]) + 0.2}] [expr {$yTrack + 0.2}]
+        stack $drop $yTrack 2 3
+        lassign [dict get $quadrants $group] outer bottom
+        if {!$outer && !$bottom} {
+            set yLand [expr {$yFieldTop + 0.65}]
+            rect m2 [expr {$drop - 0.2}] $yLand [expr {$drop + 0.2}] $yTrack
+            stack $drop $yLand 2 3
+            dict set drops $side$group $drop
+            continue
+        }
+        set yJogHere [dict get $yJog $group]
+        rect m2 [expr {$drop - 0.2}] $yJogHere [expr {$drop + 0.2}] $yTrack
+        stack $drop $yJogHere 2 3
+        if {$outer && !$bottom} {
+            set x [expr {$side * ([fieldColumn 3] + $mimPitch / 2.0)}]
+            set yLand [expr {$yFieldTop + 0.65}]
+        } elseif {$outer} {
+            set x [expr {$side * ([fieldColumn 5] + $plateX + 1.6)}]
+            set yLand [fieldRow 4]
+        } else {
+            set x [expr {$side * $channelX}]
+            set yLand [fieldRow 4]
+        }
+        rect m3 [expr {min($drop, $x) - 0.2}] [expr {$yJogHere - 0.2}] [expr {max($drop, $x) + 0.2}] [expr {$yJogHere + 0.2}]
+        stack $x $yJogHere 2 3
+        rect m2 [expr {$x - 0.2}] $yLand [expr {$x + 0.2}] $yJogHere
+        stack $x $yLand 2 3
+        if {$bottom} {
+            set edge [expr {$outer ? [fieldColumn 5] + $plateX - 0.5 : $innerEdge + 0.5}]
+            rect m3 [expr {min($x, $side * $edge) - 0.2}] [expr {$yLand - 0.2}] [expr {max($x, $side * $edge) + 0.2}] [expr {$yLand + 0.2}]
+        }
+        dict set drops $side$group $drop
+    }
+}
+
+# Place each gate's feed resistor beside the drops, top head on its gate
+set refLeft 0
+foreach side {-1 1} {
+    foreach group {1 2 3 4} {
+        set x [expr {$side * ($rowEnd + 2.0 + 3.6 + 2.0 + 6.0 * ($group - 1)) + ($side > 0 ? 4.0 : 0.0)}]
+        set yTop [expr {$yResistor - 0.8 * ($group - 1)}]
+        lassign [resistor $x $yTop $gateRL $gateBody] endX endY
+        stack $x $yTop 1 3 0 0 1
+        set drop [dict get $drops $side$group]
+        rect m3 [expr {min($x, $drop) - 0.2}] [expr {$yTop - 0.2}] [expr {max($x, $drop) + 0.2}] [expr {$yTop + 0.2}]
+        stack $drop $yTop 2 3
+        set y [lindex $yRef $group-1]
+        stack $endX $endY 1 2 0 0 1
+        rect m2 [expr {$endX - 0.13}] $y [expr {$endX + 0.13}] $endY
+        stack $endX $y 1 2
+        set refLeft [expr {min($refLeft, $endX - 0.5)}]
+    }
+}
+
+# bias block
+set yMos [expr {$yResistor - 4.1}]
+set yVss [expr {$yMos + 4.4}]
+set yVdd [expr {$yVss + 1.3}]
+set followerX 105.0
+set replicaX {130.0 152.0}
+set yFeed [expr {$yMos - 5.0}]
+set feedBody 25.0
+set feedX {180.0 198.0}
+set dividerX 204.0
+rect m2 [expr {$followerX - 8.0}] [expr {$yVss - 0.2}] $vssX [expr {$yVss + 0.2}]
+stack $vssX $yVss 2 3 0.8
+rect m3 [expr {$followerX - 8.0}] [expr {$yVdd - 0.3}] $vddX [expr {$yVdd + 0.3}]
+foreach {from to} [list [expr {$followerX - 7.5}] [expr {$followerX + 8.5}] [expr {$followerX + 10.5}] [expr {[lindex $replicaX end] + 9.0}]] {
+    box values [um $from] [um [expr {$yVss - 0.085}]] [um $to] [um [expr {$yVss + 0.085}]]
+    sky130::subconn_draw
+    for {set x [expr {$from + 0.5}]} {$x < $to} {set x [expr {$x + 4}]} {
+        stack $x $yVss 0 2
+    }
+}
+
+# Place the follower, drain on vdd, gate on vtune, source on shift
+set columns [mos sky130_fd_pr__nfet_01v8 $followerX $yMos $replicaW $replicaL $followerM bottom]
+strap $columns 0 [expr {$yMos + 1.2}]
+strap $columns 1 [expr {$yMos - 1.2}] 0.4 2 {} [expr {$followerX + 9.5}]
+stack $followerX [expr {$yMos + 1.2}] 2 3
+rect m3 [expr {$followerX - 0.2}] [expr {$yMos + 1.2}] [expr {$followerX + 0.2}] $yVdd
+set vtuneEnd [expr {$followerX - 9.0}]
+rect m1 [expr {$vtuneX - 0.13}] [expr {$yVtuneLine - 0.2}] [expr {$vtuneEnd + 0.13}] [expr {$yVtuneLine + 0.2}]
+rect m1 [expr {$vtuneEnd - 0.13}] [expr {$yStrapN + $yMos - $yVar}] [expr {$vtuneEnd + 0.13}] $yVtuneLine
+rect m1 $vtuneEnd [expr {$yMos - $varW / 2.0 - 0.5}] [lindex $columns 0] [expr {$yMos - $varW / 2.0 - 0.16}]
+set shiftEnd [expr {$followerX + 9.5}]
+rect m1 [expr {[lindex $shiftEnds 0] - 0.13}] [expr {$yShiftLine - 0.2}] [expr {$shiftEnd + 0.13}] [expr {$yShiftLine + 0.2}]
+
+# Load the follower's source with its resistor to vss
+set loadX [expr {$followerX + 12.5}]
+set yLoad [expr {$yMos - 4.0}]
+rect m1 [expr {$shiftEnd - 0.13}] $yLoad [expr {$shiftEnd + 0.13}] $yShiftLine
+stack $shiftEnd [expr {$yMos - 1.2}] 1 2
+rect m1 $shiftEnd [expr {$yLoad - 0.3}] $loadX [expr {$yLoad + 0.3}]
+lassign [resistor $loadX $yLoad $loadL] endX endY
+stack $endX $endY 1 3 0 0 1
+rect m3 [expr {$endX - 0.2}] $endY [expr {$endX + 0.2}] $yVss
+stack $endX $yVss 2 3
+
+# Place the replicas, diodes from bias1 and bias2 to tap1 and tap2
+foreach x $replicaX k {1 2} {
+    set columns [mos sky130_fd_pr__nfet_01v8 $x $yMos $replicaW $replicaL $replicaM bottom]
+    strap $columns 0 [expr {$yMos - 1.2}] 0.4 2 [expr {$x - 9.0}]
+    strap $columns 1 [expr {$yMos + 1.2}] 0.4 2 {} [expr {$x + 9.0}]
+    stack $x [expr {$yMos - $varW / 2.0 - 0.33}] 1 2
+    rect m2 [expr {$x - 0.13}] [expr {$yMos - $varW / 2.0 - 0.33}] [expr {$x + 0.13}] [expr {$yMos - 1.2}]
+
+    # Drop the bias node to its reference line
+    set y [lindex $yRef $k-1]
+    rect m2 [expr {$x - 9.13}] $y [expr {$x - 8.87}] [expr {$yMos - 1.2}]
+    stack [expr {$x - 9.0}] $y 1 2
+
+    # Run the tap node to the divider
+    set yTapLine [expr {$yFeed - 2.2 - 0.8 * (2 - $k)}]
+    rect m2 [expr {$x + 8.87}] $yTapLine [expr {$x + 9.13}] [expr {$yMos + 1.2}]
+    stack [expr {$x + 9.0}] $yTapLine 2 3
+    dict set tapLines $k [list [expr {$x + 9.0}] $yTapLine]
+}
+
+# Place the feeds from vdd to bias1 and bias2
+foreach x $feedX k {1 2} {
+    lassign [resistor $x $yFeed $feedL $feedBody] endX endY
+    stack $x $yFeed 1 3 0 0 1
+    rect m3 [expr {$x - 0.2}] $yFeed [expr {$x + 0.2}] $yVdd
+    stack $endX $endY 1 3 0 0 1
+    set y [expr {$yFeed - 0.8 * ($k - 1)}]
+    set target [expr {[lindex $replicaX $k-1] - 9.0}]
+    rect m3 [expr {$target - 0.2}] [expr {$y - 0.2}] [expr {$endX + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$endX - 0.2}] $y [expr {$endX + 0.2}] $endY
+    stack $target $y 2 3
+}
+
+# Place the divider as a chain of single segments, each joined head to head
+set yDivider $yFeed
+set heads {}
+set x $dividerX
+set yTop $yDivider
+set chain [lreverse $dividerL]
+set x [expr {$dividerX + 2.0 * ([llength $chain] - 1)}]
+set level $yTop
+set nodes {vdd tap4 tap3 tap2 tap1 vss}
+for {set i 0} {$i < [llength $chain]} {incr i} {
+    set length [lindex $chain $i]
+    if {$i % 2 == 0} {
+        set top $level
+        set bottom [expr {$level - $length - 2.0}]
+        set level $bottom
+    } else {
+        set bottom $level
+        set top [expr {$level + $length + 2.0}]
+        set level $top
+    }
+    place sky130_fd_pr__res_high_po_0p35 $x [expr {($top + $bottom) / 2.0}] 0 w 0.35 l $length guard 0
+    if {$i > 0} {
+        set y [expr {$i % 2 ? $bottom : $top}]
+        rect m1 [expr {$x - 0.125}] [expr {$y - 0.6}] [expr {$x + 2.125}] [expr {$y + 0.6}]
+        dict set heads [lindex $nodes $i] [list [expr {$x + 1.0}] $y]
+    } else {
+        dict set heads vdd [list $x $top]
+    }
+    set last [list $x [expr {$i % 2 ? $top : $bottom}]]
+    set x [expr {$x - 2.0}]
+}
+dict set heads vss $last
+
+# Tie the divider's ends and taps
+lassign [dict get $heads vdd] x y
+stack $x $y 1 3 0 0 1
+rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $yVdd
+lassign [dict get $heads vss] x y
+stack $x $y 1 3 0 0 1
+set yGround [expr {$yDivider - 28.0}]
+rect m3 [expr {$x - 0.2}] $yGround [expr {$x + 0.2}] $y
+rect m3 $x [expr {$yGround - 0.3}] $vssX [expr {$yGround + 0.3}]
+foreach k {1 2} {
+    lassign [dict get $heads tap$k] x y
+    lassign [dict get $tapLines $k] from yLine
+    stack $x $y 1 3 0 0 1
+    rect m3 $from [expr {$yLine - 0.2}] [expr {$x + 0.2}] [expr {$yLine + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $yLine)}] [expr {$x + 0.2}] [expr {max($y, $yLine)}]
+}
+set refRight $dividerX
+foreach k {3 4} {
+    lassign [dict get $heads tap$k] x y
+    set yLine [lindex $yRef $k-1]
+    stack $x $y 1 2 0 0 1
+    rect m2 [expr {$x - 0.13}] $yLine [expr {$x + 0.13}] $y
+    stack $x $yLine 1 2
+    set refRight [expr {max($refRight, $x + 1.0)}]
+}
+
+# Run the reference lines under the resistors
+foreach y $yRef {
+    rect m1 $refLeft [expr {$y - 0.2}] $refRight [expr {$y + 0.2}]
+}
+
+# Run vss and vdd down both ends from the bank rails
+foreach side {-1 1} {
+    set bottom [expr {$side > 0 ? $yGround - 0.3 : $yTail - 1.0}]
+    rect m3 [expr {$side * $vssX - 0.5}] $bottom [expr {$side * $vssX + 0.5}] [expr {$ySwitch - 1.2}]
+    set bottom [expr {$side > 0 ? $yVdd - 0.3 : -3.2}]
+    rect m3 [expr {$side * $vddX - 0.4}] $bottom [expr {$side * $vddX + 0.4}] [expr {$yHold - 1.4}]
+    stack [expr {$side * $vssX}] [expr {$ySwitch - 1.2}] 2 3 0.8
+    stack [expr {$side * $vssX}] [expr {$yTail - 0.45}] 2 3 0.8
+    stack [expr {$side * $vddX}] [expr {$yHold - 1.4}] 2 3 0.6
+}
+pin vss m2 [expr {3 - $vssX}] [expr {$ySwitch - 1.2}]
+pin vdd m2 [expr {3 - $vddX}] [expr {$yHold - 1.4}]
+pin tankp m4 -20 $yTank
+pin tankn m4 20 $yTank
+
+# Tap the substrate under the vss rail beyond the fixed NMOS
+box values [um [expr {$fixedOuter + 4}]] [um [expr {$yTail - 0.535}]] [um [expr {$vssX - 3}]] [um [expr {$yTail - 0.365}]]
 sky130::subconn_draw
-
-# Place the bias MIM on vbias
-set biasCapX [expr {$replicaMosX - $replicaHalf - $biasC / 2.0 - 5}]
-set yBiasCap [expr {$yVbias + $biasC / 2.0 + 2.0}]
-place sky130_fd_pr__cap_mim_m3_1 $biasCapX $yBiasCap 0 w $biasC l $biasC
-stack $biasCapX $yVbias 2 4
-rect m4 [expr {$biasCapX - 0.4}] $yVbias [expr {$biasCapX + 0.4}] [expr {$yBiasCap - $biasC / 2.0 + 0.5}]
-riser [expr {$biasCapX - 3}] [expr {$yBiasCap + $biasC / 2.0}] 3 [expr {$yTail - 0.45}] 2
-stack [expr {$replicaMosX - $replicaHalf - 1.0}] $yReplicaTap 0 3
-rect m3 [expr {$biasCapX + $biasC / 2.0}] [expr {$yReplicaTap - 0.25}] [expr {$replicaMosX - $replicaHalf - 1.0}] [expr {$yReplicaTap + 0.25}]
-
-# Tap the substrate under the bias side's vss rail
-set from [expr {$gridOuter + 5}]
-set to [expr {$replicaEnd - 2}]
-box values [um $from] [um [expr {$yTail - 0.535}]] [um $to] [um [expr {$yTail - 0.365}]]
-sky130::subconn_draw
-for {set x [expr {$from + 0.5}]} {$x < $to} {set x [expr {$x + 4}]} {
+for {set x [expr {$fixedOuter + 4.5}]} {$x < $vssX - 3} {set x [expr {$x + 4}]} {
     stack $x [expr {$yTail - 0.45}] 0 2
 }
 

@@ -94,40 +94,103 @@ proc figures::vertex {x0 x1 x2 y0 y1 y2} {
     return [expr {-$b / (2.0 * $a)}]
 }
 
-# Level of the steepest slope of frequency against vtune
-proc figures::steepest {levels frequencies} {
-    if {[llength $levels] != [llength $frequencies] || [llength $levels] < 4} {
-        error "the steepest slope needs four or more levels and one frequency for each"
+# Slope of frequency against level at every inner level of a sweep, by central differences
+#   returns {level slope} pairs in rising order of level
+proc figures::slopes {levels frequencies} {
+    if {[llength $levels] != [llength $frequencies] || [llength $levels] < 3} {
+        error "slopes need three or more levels and one frequency for each"
     }
     foreach level $levels frequency $frequencies {
         if {![string is double -strict $level] || ![string is double -strict $frequency]} {
             error "a level or frequency ('$level', '$frequency') is not a number"
         }
     }
-
-    # Sort by level, so either order of the sweep serves
     set pairs [lsort -real -index 0 [lmap level $levels frequency $frequencies {list $level $frequency}]]
-    set middles {}
-    set slopes {}
-    for {set i 1} {$i < [llength $pairs]} {incr i} {
+    set result {}
+    for {set i 1} {$i < [llength $pairs] - 1} {incr i} {
         lassign [lindex $pairs $i-1] v0 f0
-        lassign [lindex $pairs $i] v1 f1
-        if {$v1 == $v0} {
-            error "two frequencies were given at the level $v0"
+        lassign [lindex $pairs $i+1] v1 f1
+        if {$v0 == [lindex $pairs $i 0] || $v1 == [lindex $pairs $i 0]} {
+            error "two frequencies were given at the level [lindex $pairs $i 0]"
         }
-        lappend middles [expr {0.5 * ($v0 + $v1)}]
-        lappend slopes [expr {abs($f1 - $f0) / ($v1 - $v0)}]
+        lappend result [list [lindex $pairs $i 0] [expr {($f1 - $f0) / ($v1 - $v0)}]]
     }
-    set top 0
-    for {set i 1} {$i < [llength $slopes]} {incr i} {
-        if {[lindex $slopes $i] > [lindex $slopes $top]} {
-            set top $i
+    return $result
+}
+
+# Slope at one level, interpolated between the slopes around it
+proc figures::slope_at {slopes level} {
+    set tolerance 1e-9
+    for {set i 0} {$i < [llength $slopes]} {incr i} {
+        lassign [lindex $slopes $i] v1 s1
+        if {abs($v1 - $level) <= $tolerance} {
+            return $s1
+        }
+        if {$i > 0 && $v1 > $level} {
+            lassign [lindex $slopes $i-1] v0 s0
+            if {$v0 < $level} {
+                return [expr {$s0 + ($s1 - $s0) * ($level - $v0) / ($v1 - $v0)}]
+            }
         }
     }
-    if {$top == 0 || $top == [llength $slopes] - 1} {
-        return [lindex $middles $top]
+    error "the level $level lies outside the slopes, which span [lindex $slopes 0 0] to [lindex $slopes end 0]"
+}
+
+# Least over greatest slope magnitude at the levels from low to high
+proc figures::slope_ratio {slopes low high} {
+    set tolerance 1e-9
+    set inside [lmap pair $slopes {
+        lassign $pair level slope
+        if {$level < $low - $tolerance || $level > $high + $tolerance} continue
+        expr {abs($slope)}
+    }]
+    if {[llength $inside] < 2} {
+        error "fewer than two slopes lie between $low and $high"
     }
-    return [figures::vertex {*}[lrange $middles $top-1 $top+1] {*}[lrange $slopes $top-1 $top+1]]
+    set greatest [tcl::mathfunc::max {*}$inside]
+    if {$greatest == 0} {
+        error "the curve is flat between $low and $high"
+    }
+    return [expr {[tcl::mathfunc::min {*}$inside] / $greatest}]
+}
+
+# Least slope magnitude at the given levels over the greatest anywhere
+proc figures::edge_ratio {slopes edges} {
+    set greatest [tcl::mathfunc::max {*}[lmap pair $slopes {expr {abs([lindex $pair 1])}}]]
+    if {$greatest == 0} {
+        error "the curve is flat"
+    }
+    set least [tcl::mathfunc::min {*}[lmap edge $edges {expr {abs([figures::slope_at $slopes $edge])}}]]
+    return [expr {$least / $greatest}]
+}
+
+# Level at half the capacitance swing between the sweep's ends, capacitance taken as 1/f^2
+proc figures::half_swing {levels frequencies} {
+    if {[llength $levels] != [llength $frequencies] || [llength $levels] < 2} {
+        error "the half swing needs two or more levels and one frequency for each"
+    }
+    foreach level $levels frequency $frequencies {
+        if {![string is double -strict $level] || ![string is double -strict $frequency] || $frequency <= 0} {
+            error "a level or frequency ('$level', '$frequency') is not a positive number"
+        }
+    }
+    set pairs [lsort -real -index 0 [lmap level $levels frequency $frequencies {list $level [expr {1.0 / ($frequency * $frequency)}]}]]
+    set first [lindex $pairs 0 1]
+    set last [lindex $pairs end 1]
+    if {$first == $last} {
+        error "the capacitance does not change between the ends of the sweep"
+    }
+    set half [expr {0.5 * ($first + $last)}]
+
+    # First crossing of the half-way capacitance, linear between neighbours
+    for {set i 1} {$i < [llength $pairs]} {incr i} {
+        lassign [lindex $pairs $i-1] v0 c0
+        lassign [lindex $pairs $i] v1 c1
+        if {($c0 - $half) * ($c1 - $half) <= 0 && $c0 != $c1} {
+            return [expr {$v0 + ($v1 - $v0) * ($half - $c0) / ($c1 - $c0)}]
+        }
+    }
+    error "the capacitance never crosses half its swing"
 }
 
 # Trim code from one locked run and the buffer's complex gain at every code

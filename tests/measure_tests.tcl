@@ -140,7 +140,7 @@ check tuning_gap_is_negative {
     expect_near "overlap" [dict get [figures::tuning $ranges] overlap] -0.01e9 1
 }
 
-# Resonance peak and the steepest slope of a tuning curve
+# Resonance peak
 proc resonance_curve {centre q frequencies} {
     return [lmap f $frequencies {
         set detuning [expr {$q * ($f / $centre - $centre / $f)}]
@@ -159,19 +159,72 @@ check peak_at_edge {
     expect_error "a response rising to the end" {figures::peak {1 2 3 4} {0.1 0.2 0.3 0.4}} "*edge of the sweep*"
     expect_error "a garbled value" {figures::peak {1 2 3} {0.1 x 0.3}} "*neither real*"
 }
-proc tuning_curve {levels centre width} {
-    return [lmap v $levels {expr {1.6e9 + 40e6 * tanh(($v - $centre) / $width)}}]
+# Slopes, their ratios and the half capacitance swing of a tuning curve
+# The curve's pieces have slopes 1, 2, 4, 2 and 1 GHz per unit, so the central
+# differences at the grid points are 1, 1.5, 2, 3, 4, 3, 2, 1.5 and 1 GHz per unit.
+proc piecewise_curve {} {
+    set levels {}
+    set frequencies {}
+    set frequency 1.5e9
+    foreach level {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0} slope {1 1 2 2 4 4 2 2 1 1 0} {
+        lappend levels $level
+        lappend frequencies $frequency
+        set frequency [expr {$frequency + $slope * 1e9 * 0.1}]
+    }
+    return [list $levels $frequencies]
 }
-check steepest_known_answer {
-    set levels {0.36 0.45 0.54 0.63 0.72 0.81 0.90 0.99 1.08 1.17 1.26 1.35 1.44}
-    expect_near "steepest level" [figures::steepest $levels [tuning_curve $levels 1.00 0.12]] 1.00 0.02
-    expect_near "steepest level, sweep reversed" [figures::steepest [lreverse $levels] [lreverse [tuning_curve $levels 0.80 0.12]]] 0.80 0.02
-    # a falling curve has its steepest slope at the same place
-    expect_near "falling curve" [figures::steepest $levels [lmap f [tuning_curve $levels 1.20 0.12] {expr {3.2e9 - $f}}]] 1.20 0.02
+check slopes_known_answer {
+    lassign [piecewise_curve] levels frequencies
+    set slopes [figures::slopes $levels $frequencies]
+    expect_near "inner levels" [llength $slopes] 9 0
+    expect_near "slope at 0.5" [figures::slope_at $slopes 0.5] 4e9 1
+    expect_near "slope at 0.2" [figures::slope_at $slopes 0.2] 1.5e9 1
+    expect_near "slope between grid points" [figures::slope_at $slopes 0.35] 2.5e9 1
+    expect_near "window ratio" [figures::slope_ratio $slopes 0.3 0.7] 0.5 1e-9
+    expect_near "edge ratio" [figures::edge_ratio $slopes {0.2 0.8}] 0.375 1e-9
 }
-check steepest_garbled {
-    expect_error "too few levels" {figures::steepest {0.5 0.6 0.7} {1 2 3}} "*four or more*"
-    expect_error "a missing frequency" {figures::steepest {0.5 0.6 0.7 0.8} {1 2 {} 3}} "*not a number*"
+check slopes_both_orders {
+    lassign [piecewise_curve] levels frequencies
+    set slopes [figures::slopes [lreverse $levels] [lreverse $frequencies]]
+    expect_near "window ratio, sweep reversed" [figures::slope_ratio $slopes 0.3 0.7] 0.5 1e-9
+    # the least edge is taken, whichever edge it is
+    set frequencies [lreplace $frequencies 9 9 [expr {[lindex $frequencies 9] + 0.05e9}]]
+    expect_near "lower edge least" [figures::edge_ratio [figures::slopes $levels $frequencies] {0.2 0.8}] 0.375 1e-9
+    set frequencies [lreplace $frequencies 1 1 [expr {[lindex $frequencies 1] - 0.05e9}]]
+    set frequencies [lreplace $frequencies 9 9 [expr {[lindex $frequencies 9] - 0.15e9}]]
+    expect_near "upper edge least" [figures::edge_ratio [figures::slopes $levels $frequencies] {0.2 0.8}] 0.25 1e-9
+    # a falling curve gives the same ratios
+    set falling [lmap f [lindex [piecewise_curve] 1] {expr {4e9 - $f}}]
+    expect_near "falling curve" [figures::slope_ratio [figures::slopes $levels $falling] 0.3 0.7] 0.5 1e-9
+}
+check slopes_garbled {
+    expect_error "too few levels" {figures::slopes {0.5 0.6} {1 2}} "*three or more*"
+    expect_error "a missing frequency" {figures::slopes {0.5 0.6 0.7 0.8} {1 2 {} 3}} "*not a number*"
+    expect_error "a repeated level" {figures::slopes {0.5 0.6 0.6 0.8} {1 2 3 4}} "*two frequencies*"
+    lassign [piecewise_curve] levels frequencies
+    set slopes [figures::slopes $levels $frequencies]
+    expect_error "an edge outside the sweep" {figures::slope_at $slopes 0.95} "*outside the slopes*"
+    expect_error "a window with one slope" {figures::slope_ratio $slopes 0.42 0.48} "*fewer than two*"
+    expect_error "a flat window" {figures::slope_ratio [figures::slopes {0 1 2 3} {5 5 5 5}] 0 3} "*flat*"
+}
+check half_swing_known_answer {
+    # capacitance falling linearly with the level crosses half its swing at 0.5
+    set levels {}
+    for {set i 0} {$i <= 20} {incr i} {
+        lappend levels [expr {$i * 0.05}]
+    }
+    set linear [lmap v $levels {expr {1.0 / sqrt(4e-19 - 1e-19 * $v)}}]
+    expect_near "linear capacitance" [figures::half_swing $levels $linear] 0.5 1e-6
+    # capacitance falling with the square of the level crosses near sqrt(0.5)
+    set square [lmap v $levels {expr {1.0 / sqrt(4e-19 - 1e-19 * $v * $v)}}]
+    expect_near "square law" [figures::half_swing $levels $square] 0.7071 0.002
+    expect_near "square law, sweep reversed" [figures::half_swing [lreverse $levels] [lreverse $square]] 0.7071 0.002
+}
+check half_swing_garbled {
+    expect_error "a zero frequency" {figures::half_swing {0 0.5 1} {1.6e9 0 1.7e9}} "*positive number*"
+    expect_error "a garbled level" {figures::half_swing {0 x 1} {1.6e9 1.65e9 1.7e9}} "*positive number*"
+    expect_error "a flat curve" {figures::half_swing {0 0.5 1} {1.6e9 1.6e9 1.6e9}} "*does not change*"
+    expect_error "one level" {figures::half_swing {0.5} {1.6e9}} "*two or more*"
 }
 
 # Trim code from one locked run and the buffer's gains
