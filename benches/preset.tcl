@@ -19,7 +19,7 @@ proc preset::sweep {code} {
     variable measure
     set vdd $top::vdd
     set levels [list [expr {$low * $vdd}] [expr {0.5 * $vdd}] [expr {$high * $vdd}]]
-    set kick [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]]
+    set kick [list xk.tankp [expr {$vdd + 0.05}] xk.tankn [expr {$vdd - 0.05}]]
     set frequencies {}
     foreach level $levels name {low middle high} {
         set plot [top::run free_${code}_$name [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 \

@@ -6,12 +6,14 @@ source [file join [file dirname [info script]] preset.tcl]
 
 top::setup
 set vdd $top::vdd
-set start 100e-9
-set settleCode 8e-9
+set start 80e-9
+set settleCode 6e-9
 set measure 10e-9
 set step 15e-12
 set saves {v(xk.tankp) v(xk.tankn)}
-set kick [list xk.tankp [expr {$vdd + 0.2}] xk.tankn [expr {$vdd - 0.2}]]
+# Kick the tank by only 50 mV, because the coupling MIMs carry any offset of the
+# tank onto the varactor gates, where it takes microseconds to leak away.
+set kick [list xk.tankp [expr {$vdd + 0.05}] xk.tankn [expr {$vdd - 0.05}]]
 
 # Step every code through one free-running run at each threshold
 # vtune is held for the whole run, so the varactor gates start from their own
@@ -92,7 +94,7 @@ for {set i 0} {$i <= 40} {incr i} {
 }
 set sweepLevels [lmap share $shares {expr {$share * $vdd}}]
 for {set attempt 0} {$attempt < 3} {incr attempt} {
-    lassign [top::tank_sweep acquisition_$code $code $sweepLevels 1.2e9 2.1e9 721] frequencies ratios
+    lassign [top::tank_sweep acquisition_$code $code $sweepLevels 1.2e9 2.1e9 481] frequencies ratios
     set resonances [lmap ratio $ratios {figures::peak $frequencies $ratio}]
     set acquisition [preset::vtune_of [list $sweepLevels $resonances] 1.6e9]
     if {$acquisition ne "" && abs($acquisition / $vdd - 0.5) <= 0.2} {
@@ -120,7 +122,7 @@ puts [format "code %d: half the capacitance swing at %.3f vdd" $code $half]
 puts "varactor_offset = [format %.4f [expr {abs($half - 0.5)}]]"
 
 # Frequency creep after a vtune step of 0.05 vdd at mid-window, free-running
-set stepAt 100e-9
+set stepAt 150e-9
 set stop [expr {$stepAt + 1.005e-6}]
 set vtunePoints [list 0 [expr {0.5 * $vdd}] [format %.5g $stepAt] [expr {0.5 * $vdd}] [format %.5g [expr {$stepAt + 0.5e-9}]] [expr {0.55 * $vdd}]]
 set plot [top::run creep [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune [join $vtunePoints { }] \

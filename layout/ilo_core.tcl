@@ -8,7 +8,7 @@ set releaseW 1;  set releaseL 0.15
 set rampL 30;    set rampC 15
 set outL 30;     set outC 15
 set varW 5;      set varL 0.5;    set varUnits {12 12 14 14}
-set coupleC 30;  set gateRL 100
+set coupleC 30;  set gateRL 300
 set replicaW 5;  set replicaL 0.5; set replicaM 20
 set followerM 20; set loadL 7.3;  set feedL 200
 set dividerL {9.67 6.56 3.56 6.8 14.71}
@@ -552,8 +552,8 @@ set plateX [expr {$coupleC / 2.0 + 0.93}]
 set plateY [expr {$coupleC / 2.0 + 0.2}]
 set innerEdge 3.0
 set channelX 1.5
-set yResistor [expr {[lindex $yTrackN end] - 3.0}]
-set gateBody [expr {$gateRL / 3.0}]
+set yResistor [expr {[lindex $yTrackN end] - 4.0}]
+set gateBody [expr {$gateRL / 9.0}]
 set yRef {}
 foreach k {0 1 2 3} {
     lappend yRef [expr {$yResistor - 0.8 * 3 - $gateBody - 2.0 - 1.4 - 0.8 * $k}]
@@ -652,7 +652,7 @@ foreach side {-1 1} half {p n} tracks [list $yTrackP $yTrackN] {
 set refLeft 0
 foreach side {-1 1} {
     foreach group {1 2 3 4} {
-        set x [expr {$side * ($rowEnd + 2.0 + 3.6 + 2.0 + 6.0 * ($group - 1)) + ($side > 0 ? 4.0 : 0.0)}]
+        set x [expr {$side * ($rowEnd + 2.0 + 3.6 + 2.0 + 20.0 * ($group - 1)) + ($side > 0 ? 16.0 : 0.0)}]
         set yTop [expr {$yResistor - 0.8 * ($group - 1)}]
         lassign [resistor $x $yTop $gateRL $gateBody] endX endY
         stack $x $yTop 1 3 0 0 1
@@ -671,12 +671,10 @@ foreach side {-1 1} {
 set yMos [expr {$yResistor - 4.1}]
 set yVss [expr {$yMos + 4.4}]
 set yVdd [expr {$yVss + 1.3}]
-set followerX 105.0
-set replicaX {130.0 152.0}
-set yFeed [expr {$yMos - 5.0}]
-set feedBody 25.0
-set feedX {180.0 198.0}
-set dividerX 204.0
+set followerX 150.0
+set replicaX {176.0 198.0}
+set yRoute [expr {$yMos - 5.0}]
+set dividerX 210.0
 rect m2 [expr {$followerX - 8.0}] [expr {$yVss - 0.2}] $vssX [expr {$yVss + 0.2}]
 stack $vssX $yVss 2 3 0.8
 rect m3 [expr {$followerX - 8.0}] [expr {$yVdd - 0.3}] $vddX [expr {$yVdd + 0.3}]
@@ -726,27 +724,14 @@ foreach x $replicaX k {1 2} {
     stack [expr {$x - 9.0}] $y 1 2
 
     # Run the tap node to the divider
-    set yTapLine [expr {$yFeed - 2.2 - 0.8 * (2 - $k)}]
+    set yTapLine [expr {$yRoute - 2.2 - 0.8 * (2 - $k)}]
     rect m2 [expr {$x + 8.87}] $yTapLine [expr {$x + 9.13}] [expr {$yMos + 1.2}]
     stack [expr {$x + 9.0}] $yTapLine 2 3
     dict set tapLines $k [list [expr {$x + 9.0}] $yTapLine]
 }
 
-# Place the feeds from vdd to bias1 and bias2
-foreach x $feedX k {1 2} {
-    lassign [resistor $x $yFeed $feedL $feedBody] endX endY
-    stack $x $yFeed 1 3 0 0 1
-    rect m3 [expr {$x - 0.2}] $yFeed [expr {$x + 0.2}] $yVdd
-    stack $endX $endY 1 3 0 0 1
-    set y [expr {$yFeed - 0.8 * ($k - 1)}]
-    set target [expr {[lindex $replicaX $k-1] - 9.0}]
-    rect m3 [expr {$target - 0.2}] [expr {$y - 0.2}] [expr {$endX + 0.2}] [expr {$y + 0.2}]
-    rect m3 [expr {$endX - 0.2}] $y [expr {$endX + 0.2}] $endY
-    stack $target $y 2 3
-}
-
 # Place the divider as a chain of single segments, each joined head to head
-set yDivider $yFeed
+set yDivider $yRoute
 set heads {}
 set x $dividerX
 set yTop $yDivider
@@ -784,7 +769,7 @@ stack $x $y 1 3 0 0 1
 rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $yVdd
 lassign [dict get $heads vss] x y
 stack $x $y 1 3 0 0 1
-set yGround [expr {$yDivider - 28.0}]
+set yGround [expr {[lindex $yRef 0] + 1.8}]
 rect m3 [expr {$x - 0.2}] $yGround [expr {$x + 0.2}] $y
 rect m3 $x [expr {$yGround - 0.3}] $vssX [expr {$yGround + 0.3}]
 foreach k {1 2} {
@@ -804,6 +789,24 @@ foreach k {3 4} {
     set refRight [expr {max($refRight, $x + 1.0)}]
 }
 
+# Place the feeds from vdd to bias1 and bias2 at the left, ending on their reference lines
+set yFeed [expr {$yMos - 6.0}]
+set yFeedVdd [expr {$yFeed + 1.6}]
+set feedBody 25.0
+set x [expr {-$rowEnd - 90.0}]
+rect m3 [expr {-$vddX}] [expr {$yFeedVdd - 0.3}] $x [expr {$yFeedVdd + 0.3}]
+foreach k {1 2} {
+    lassign [resistor $x $yFeed $feedL $feedBody] endX endY
+    stack $x $yFeed 1 3 0 0 1
+    rect m3 [expr {$x - 0.2}] $yFeed [expr {$x + 0.2}] $yFeedVdd
+    set y [lindex $yRef $k-1]
+    stack $endX $endY 1 2 0 0 1
+    rect m2 [expr {$endX - 0.13}] $y [expr {$endX + 0.13}] $endY
+    stack $endX $y 1 2
+    set refLeft [expr {min($refLeft, $endX - 0.5)}]
+    set x [expr {$endX - 6.0}]
+}
+
 # Run the reference lines under the resistors
 foreach y $yRef {
     rect m1 $refLeft [expr {$y - 0.2}] $refRight [expr {$y + 0.2}]
@@ -813,7 +816,7 @@ foreach y $yRef {
 foreach side {-1 1} {
     set bottom [expr {$side > 0 ? $yGround - 0.3 : $yTail - 1.0}]
     rect m3 [expr {$side * $vssX - 0.5}] $bottom [expr {$side * $vssX + 0.5}] [expr {$ySwitch - 1.2}]
-    set bottom [expr {$side > 0 ? $yVdd - 0.3 : -3.2}]
+    set bottom [expr {$side > 0 ? $yVdd - 0.3 : $yFeedVdd - 0.3}]
     rect m3 [expr {$side * $vddX - 0.4}] $bottom [expr {$side * $vddX + 0.4}] [expr {$yHold - 1.4}]
     stack [expr {$side * $vssX}] [expr {$ySwitch - 1.2}] 2 3 0.8
     stack [expr {$side * $vssX}] [expr {$yTail - 0.45}] 2 3 0.8

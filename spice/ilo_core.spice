@@ -50,30 +50,30 @@ XRload shift vss vss sky130_fd_pr__res_high_po_0p35 l=7.3
 
 * varactor groups
 * Each coupling MIM is about 50 times its group's largest capacitance, so a vtune
-* step reaches the gate by under 2% and the 100 kohm feed costs little Q.
+* step reaches the gate by under 2% and the 300 kohm feed costs little Q.
 XCcouplep1 tankp gatep1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
-XRgatep1 bias1 gatep1 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRgatep1 bias1 gatep1 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarp1 vtune gatep1 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 mult=12 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 XCcouplen1 tankn gaten1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
-XRgaten1 bias1 gaten1 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRgaten1 bias1 gaten1 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarn1 vtune gaten1 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 mult=12 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 XCcouplep2 tankp gatep2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
-XRgatep2 bias2 gatep2 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRgatep2 bias2 gatep2 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarp2 vtune gatep2 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 mult=12 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 XCcouplen2 tankn gaten2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
-XRgaten2 bias2 gaten2 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRgaten2 bias2 gaten2 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarn2 vtune gaten2 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 mult=12 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 XCcouplep3 tankp gatep3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
-XRgatep3 tap3 gatep3 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRgatep3 tap3 gatep3 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarp3 shift gatep3 shift vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=14 mult=14 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 XCcouplen3 tankn gaten3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
-XRgaten3 tap3 gaten3 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRgaten3 tap3 gaten3 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarn3 shift gaten3 shift vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=14 mult=14 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 XCcouplep4 tankp gatep4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
-XRgatep4 tap4 gatep4 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRgatep4 tap4 gatep4 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarp4 shift gatep4 shift vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=14 mult=14 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 XCcouplen4 tankn gaten4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
-XRgaten4 tap4 gaten4 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRgaten4 tap4 gaten4 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarn4 shift gaten4 shift vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=14 mult=14 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 
 * fixed tank capacitance
