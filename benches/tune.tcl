@@ -6,11 +6,12 @@ source [file join [file dirname [info script]] preset.tcl]
 
 top::setup
 set vdd $top::vdd
-set start 80e-9
+set start 100e-9
 set settleCode 6e-9
 set measure 10e-9
 set step 15e-12
 set saves {v(xk.tankp) v(xk.tankn)}
+
 # Kick the tank by only 50 mV, because the coupling MIMs carry any offset of the
 # tank onto the varactor gates, where it takes microseconds to leak away.
 set kick [list xk.tankp [expr {$vdd + 0.05}] xk.tankn [expr {$vdd - 0.05}]]
@@ -52,21 +53,37 @@ puts "f_max_ghz = [format %.4f [expr {[dict get $cover f_max] / 1e9}]]"
 puts "overlap_mhz = [format %.2f [expr {[dict get $cover overlap] / 1e6}]]"
 
 # Start-up from osc_en at the extreme codes
+# The run of code 0 goes on with a vtune step from 0.50 to 0.55 vdd and follows the
+# free-running frequency for 1 us after it.
 set worst 0
+set settled 300e-9
+set stepAt $settled
 foreach code {0 15} {
-    set stop 300e-9
+    set stop $settled
+    set vtunePoints [list 0 [expr {0.5 * $vdd}]]
+    if {$code == 0} {
+        set stop [expr {$stepAt + 1.005e-6}]
+        lappend vtunePoints [format %.5g $stepAt] [expr {0.5 * $vdd}] [format %.5g [expr {$stepAt + 0.5e-9}]] [expr {0.55 * $vdd}]
+    }
     # Start from a 1 mV, 0.5 ns differential pulse at the input, since a transient has no noise
     set plot [top::run startup_$code [dict create bank $code gain 0 aux_en 1 osc_en {0 0 20e-9 1} sense 0 preset 0 \
-        vtune "0 [expr {0.5 * $vdd}]" kick_at 20e-9 stop $stop step 25e-12 save $saves]]
+        vtune [join $vtunePoints { }] kick_at 20e-9 stop $stop step 25e-12 save $saves]]
     set times [raw::vector $plot time]
     set tank [top::differential $plot xk.tankp xk.tankn]
-    set final [tone::envelope_at $times $tank [expr {$stop - 20e-9}] $stop]
+    set final [tone::envelope_at $times $tank [expr {$settled - 20e-9}] $settled]
     set reached [tone::first_reaching $times $tank [expr {0.9 * $final}]]
     set startup [expr {($reached - 20e-9) * 1e9}]
     puts [format "code %d: final amplitude %.3f V, 90%% after %.1f ns" $code $final $startup]
     set worst [expr {max($worst, $startup)}]
+    if {$code == 0} {
+        set early [expr {1.0 / [tone::period $times $tank [expr {$stepAt + 15e-9}] [expr {$stepAt + 25e-9}]]}]
+        set late [expr {1.0 / [tone::period $times $tank [expr {$stepAt + 995e-9}] [expr {$stepAt + 1005e-9}]]}]
+    }
 }
 puts "startup_ns = [format %.2f $worst]"
+puts [format "code 0, vtune 0.50 to 0.55 vdd: %.4f GHz after 20 ns, %.4f GHz after 1 us, %+.3f MHz" \
+    [expr {$early / 1e9}] [expr {$late / 1e9}] [expr {($late - $early) / 1e6}]]
+puts "step_creep_mhz = [format %.3f [expr {abs($late - $early) / 1e6}]]"
 
 # Code whose free-running range puts 1.60 GHz nearest mid-window
 set best {}
@@ -120,20 +137,6 @@ puts "edge_slope_ratio = [format %.3f [figures::edge_ratio $slopes [list [expr {
 set half [figures::half_swing $shares $resonances]
 puts [format "code %d: half the capacitance swing at %.3f vdd" $code $half]
 puts "varactor_offset = [format %.4f [expr {abs($half - 0.5)}]]"
-
-# Frequency creep after a vtune step of 0.05 vdd at mid-window, free-running
-set stepAt 150e-9
-set stop [expr {$stepAt + 1.005e-6}]
-set vtunePoints [list 0 [expr {0.5 * $vdd}] [format %.5g $stepAt] [expr {0.5 * $vdd}] [format %.5g [expr {$stepAt + 0.5e-9}]] [expr {0.55 * $vdd}]]
-set plot [top::run creep [dict create bank $code gain 0 aux_en 1 osc_en 1 sense 0 preset 0 vtune [join $vtunePoints { }] \
-    ic $kick stop $stop step 25e-12 save $saves]]
-set times [raw::vector $plot time]
-set tank [top::differential $plot xk.tankp xk.tankn]
-set early [expr {1.0 / [tone::period $times $tank [expr {$stepAt + 15e-9}] [expr {$stepAt + 25e-9}]]}]
-set late [expr {1.0 / [tone::period $times $tank [expr {$stepAt + 995e-9}] [expr {$stepAt + 1005e-9}]]}]
-puts [format "code %d, vtune 0.50 to 0.55 vdd: %.4f GHz after 20 ns, %.4f GHz after 1 us, %+.3f MHz" $code \
-    [expr {$early / 1e9}] [expr {$late / 1e9}] [expr {($late - $early) / 1e6}]]
-puts "step_creep_mhz = [format %.3f [expr {abs($late - $early) / 1e6}]]"
 
 # Lock range at -35 dBm from a chirp through 1.60 GHz, vtune held where acquisition leaves it
 set level $acquisition

@@ -50,6 +50,9 @@ set nets {}
 set out {}
 set groups [dict create]
 set order {}
+set resistors {}
+set mims [dict create]
+set touches [dict create]
 foreach line $lines {
     if {[regexp {^\.subckt\s} $line]} {
         lappend out ".subckt ilo_core $ports"
@@ -58,10 +61,25 @@ foreach line $lines {
     if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s} $line -> a b]} {
         lappend nets $a $b
     }
+    if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_high_po_0p35\s+l=(\S+)$} $line -> name a b sub length]} {
+        lappend nets $a $b
+        lappend resistors [list $name $a $b $sub [number $length]]
+        dict incr touches $a
+        dict incr touches $b
+        continue
+    }
+    if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+l=(\S+)\s+w=(\S+)$} $line -> name a b l w]} {
+        lappend nets $a $b
+        dict lappend mims [list $a $b $l $w] $name
+        dict incr touches $a
+        dict incr touches $b
+        continue
+    }
     if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} $line -> d g s b model rest]} {
         if {[regexp {^X\S+\s} $line]} {
             foreach word [lrange $line 1 end-3] {
                 lappend nets $word
+                dict incr touches $word
             }
         }
         if {![regexp {^\.ends} $line]} {
@@ -70,6 +88,9 @@ foreach line $lines {
         continue
     }
     lappend nets $d $g $s $b
+    foreach net [list $d $g $s $b] {
+        dict incr touches $net
+    }
     set values [dict create ad 0 as 0 pd 0 ps 0]
     foreach pair $rest {
         lassign [split $pair =] key value
@@ -111,6 +132,73 @@ foreach key $order {
     lappend out $line
     incr index
 }
+
+# Merge each resistor drawn in segments into one device
+# A chain runs through nodes that only its own two segments touch. The wiring
+# capacitance of such a node moves to the chain's end, so none is lost.
+set aliases [dict create]
+set merged 1
+while {$merged} {
+    set merged 0
+    for {set i 0} {$i < [llength $resistors] && !$merged} {incr i} {
+        lassign [lindex $resistors $i] name a b sub length
+        foreach node [list $a $b] end [list $b $a] {
+            if {$node in $ports || [dict get $touches $node] != 2} {
+                continue
+            }
+            for {set j 0} {$j < [llength $resistors]} {incr j} {
+                lassign [lindex $resistors $j] - c d - other
+                if {$j == $i || $node ni [list $c $d]} {
+                    continue
+                }
+                set far [expr {$c eq $node ? $d : $c}]
+                set resistors [lreplace $resistors $i $i [list $name $end $far $sub [expr {$length + $other}]]]
+                set resistors [lreplace $resistors $j $j]
+                dict set aliases $node $end
+                set merged 1
+                break
+            }
+            if {$merged} {
+                break
+            }
+        }
+    }
+}
+proc alias {node} {
+    global aliases
+    while {[dict exists $aliases $node]} {
+        set node [dict get $aliases $node]
+    }
+    return $node
+}
+set kept {}
+foreach line $out {
+    if {[regexp {^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> name a b value]} {
+        set a [alias $a]
+        set b [alias $b]
+        if {$a ne $b} {
+            lappend kept "$name $a $b $value"
+        }
+        continue
+    }
+    lappend kept $line
+}
+set out $kept
+foreach resistor $resistors {
+    lassign $resistor name a b sub length
+    lappend out [format "%s %s %s %s sky130_fd_pr__res_high_po_0p35 l=%.6g" $name $a $b $sub $length]
+}
+
+# Merge parallel MIM units of one size into one device with m and mult
+dict for {key names} $mims {
+    lassign $key a b l w
+    set count [llength $names]
+    set line "[lindex $names 0] $a $b sky130_fd_pr__cap_mim_m3_1 l=$l w=$w"
+    if {$count > 1} {
+        append line " m=$count mult=$count"
+    }
+    lappend out $line
+}
 lappend out ".ends"
 foreach port $ports {
     if {$port ni $nets} {
@@ -119,7 +207,7 @@ foreach port $ports {
     }
 }
 set channel [open ilo_core.pex.spice w]
-puts $channel "* ilo_core extracted by Magic from build/layout/ilo_core.gds (layout/extract.tcl), parallel fingers merged"
+puts $channel "* ilo_core extracted by Magic from build/layout/ilo_core.gds (layout/extract.tcl), parallel fingers, MIM units and resistor segments merged"
 puts -nonewline $channel [join $out "\n"]
 close $channel
 puts "ilo_core: wrote build/layout/ilo_core.pex.spice"
