@@ -173,7 +173,7 @@ proc alias {node} {
 }
 set kept {}
 foreach line $out {
-    if {[regexp {^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> name a b value]} {
+    if {[regexp {^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name a b value]} {
         set a [alias $a]
         set b [alias $b]
         if {$a ne $b} {
