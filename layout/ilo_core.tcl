@@ -21,7 +21,6 @@ set bits 15
 
 # floorplan
 set out build/layout
-set maxMim 30
 set maxBody 36
 
 # Return a length on the 5 nm grid in um
@@ -428,7 +427,7 @@ dict for {net ends} $segments {
 pin vtune m2 0 $yVar
 
 # Take vtune below the row and shift above it through the gaps where they meet
-lassign [dict get $segments vtune] vtuneLeft vtuneRight
+lassign [dict get $segments vtune] - vtuneRight
 set vtuneX [expr {$vtuneRight + 0.75}]
 rect m2 $vtuneRight [expr {$yVar - 0.4}] [expr {$vtuneX + 0.16}] [expr {$yVar + 0.4}]
 stack $vtuneX $yVar 1 2
@@ -454,7 +453,7 @@ stack $tapX [expr {$yTail - 0.45}] 1 2
 # ramp side
 puts "ilo_core: ramp side"
 
-# Route ib and tailgate out to the ramp side
+# Route ib and tailgate out to the ramp side, above the left gate feeds
 set rampX [expr {-$rowEnd - 39.0}]
 rect m2 $rampX [expr {$yTail + 0.25}] $ibX [expr {$yTail + 0.65}]
 pin ib m2 [expr {$rampX + 1}] [expr {$yTail + 0.45}]
@@ -730,14 +729,11 @@ foreach x $replicaX k {1 2} {
     dict set tapLines $k [list [expr {$x + 9.0}] $yTapLine]
 }
 
-# Place the divider as a chain of single segments, each joined head to head
-set yDivider $yRoute
+# Place the divider from the top as a chain of single segments, joined head to head
 set heads {}
-set x $dividerX
-set yTop $yDivider
 set chain [lreverse $dividerL]
 set x [expr {$dividerX + 2.0 * ([llength $chain] - 1)}]
-set level $yTop
+set level $yRoute
 set nodes {vdd tap4 tap3 tap2 tap1 vss}
 for {set i 0} {$i < [llength $chain]} {incr i} {
     set length [lindex $chain $i]

@@ -30,8 +30,9 @@ XMpairp tankp tankn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=48 mult=48 ad=
 XMpairn tankn tankp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=48 mult=48 ad=0.725 as=0.7552 pd=5.29 ps=5.51
 
 * varactor biases
-* Taps at about 0.27, 0.42, 0.51 and 0.66 of the supply. The two lower groups add the
-* Vgs of a 20-unit replica at about 3 uA, so their steps sit near 0.27 and 0.42 vdd.
+* Taps at about 0.27, 0.42, 0.51 and 0.66 of the supply from about 40 uA. The two
+* lower groups add the Vgs of a 20-unit replica at about 3 uA, so their steps sit
+* near 0.27 and 0.42 vdd.
 XRtop vdd tap4 vss sky130_fd_pr__res_high_po_0p35 l=14.71
 XRtap43 tap4 tap3 vss sky130_fd_pr__res_high_po_0p35 l=6.8
 XRtap32 tap3 tap2 vss sky130_fd_pr__res_high_po_0p35 l=3.56
@@ -44,13 +45,15 @@ XMreplica2 bias2 bias2 tap2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=20 mult=20 a
 
 * shifted tuning node
 * The upper groups' gates would need more than the supply above vtune, so their
-* channels sit one Vgs below vtune on a follower and their gates on plain taps.
+* channels sit one Vgs below vtune on a follower and their gates on plain taps,
+* which puts their steps near 0.58 and 0.73 vdd.
 XMfollower vdd vtune shift vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=20 mult=20 ad=0.725 as=0.7703 pd=5.29 ps=5.621
 XRload shift vss vss sky130_fd_pr__res_high_po_0p35 l=7.3
 
 * varactor groups
 * Each coupling MIM is about 50 times its group's largest capacitance, so a vtune
 * step reaches the gate by under 2% and the 300 kohm feed costs little Q.
+* The upper groups have 14 units against 12, because the follower widens their steps.
 XCcouplep1 tankp gatep1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
 XRgatep1 bias1 gatep1 vss sky130_fd_pr__res_high_po_0p35 l=300
 XMvarp1 vtune gatep1 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 mult=12 ad=0.725 as=0.7703 pd=5.29 ps=5.621
