@@ -95,15 +95,6 @@ proc fit::ac_plots {raw count} {
     return $plots
 }
 
-# Every plot of a raw file, which must hold the given number
-proc fit::plots {raw count} {
-    set plots [raw::read_file $raw]
-    if {[llength $plots] != $count} {
-        error "$raw holds [llength $plots] plots, not $count"
-    }
-    return $plots
-}
-
 # Differential complex vector of two nodes in an AC plot
 proc fit::pair {plot plus minus} {
     return [lmap p [raw::vector $plot v($plus)] n [raw::vector $plot v($minus)] {
@@ -527,14 +518,6 @@ proc fit::patch {text from to {count 1}} {
         error "benches/detector.sp holds '[string trim $from]' $found times, not $count, so its copy can't be made"
     }
     return [string map [list $from $to] $text]
-}
-
-# Read one printed figure of a log, refusing a missing or garbled one
-proc fit::figure {text name log} {
-    if {![regexp "(?m)^$name = (\\S+)\\s*\$" $text -> value] || [catch {fit::number $name $value}]} {
-        error "no number for $name in $log"
-    }
-    return $value
 }
 
 # Detector and pump from a copy of benches/detector.sp, with two more acquisition runs at other

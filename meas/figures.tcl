@@ -176,3 +176,64 @@ proc figures::ratio {numerator denominator} {
     }
     return [list [expr {($a * $c + $b * $d) / $norm}] [expr {($b * $c - $a * $d) / $norm}]]
 }
+
+# Least room above saturation, |vds| - |vdsat|, among the MOS devices of one operating point
+#   devices: list of dicts of name, drain, gate and source; state: dict of name to vds, vdsat and id
+#   Devices gated by one of switches and devices carrying under least are left out. An amplifier
+#   input half (a device gated by one of inputs with a source off the supplies, and the tail that
+#   feeds that source) is left out while its tail has less than margin: such halves hand over to
+#   each other, and one of them must keep its margin. Returns {room name}.
+proc figures::headroom {devices state margin least switches inputs} {
+    set roomOf {{state name} {
+        foreach parameter {vds vdsat id} {
+            if {![dict exists $state $name $parameter] || ![string is double -strict [dict get $state $name $parameter]]} {
+                error "no $parameter of $name at this operating point"
+            }
+        }
+        return [expr {abs([dict get $state $name vds]) - abs([dict get $state $name vdsat])}]
+    }}
+
+    # Find the amplifier's halves and whether each one holds its margin
+    set skipped {}
+    set halves 0
+    set working 0
+    foreach device $devices {
+        if {[dict get $device gate] ni $inputs || [dict get $device source] in {vss vdd}} {
+            continue
+        }
+        incr halves
+        set node [dict get $device source]
+        set tails [lmap other $devices {
+            if {[dict get $other drain] ne $node} continue
+            dict get $other name
+        }]
+        if {[llength $tails] != 1} {
+            error "the input device [dict get $device name] has [llength $tails] tails at $node, not one"
+        }
+        if {[apply $roomOf $state [lindex $tails 0]] < $margin} {
+            lappend skipped [dict get $device name] [lindex $tails 0]
+        } else {
+            incr working
+        }
+    }
+    if {$halves && !$working} {
+        error "no input half of the amplifier has its tail saturated with $margin V to spare"
+    }
+
+    # Take the least room of the rest
+    set result {}
+    foreach device $devices {
+        set name [dict get $device name]
+        set room [apply $roomOf $state $name]
+        if {[dict get $device gate] in $switches || abs([dict get $state $name id]) < $least || $name in $skipped} {
+            continue
+        }
+        if {$result eq "" || $room < [lindex $result 0]} {
+            set result [list $room $name]
+        }
+    }
+    if {$result eq ""} {
+        error "no device is left to judge at this operating point"
+    }
+    return $result
+}

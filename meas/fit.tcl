@@ -1,5 +1,7 @@
 # Fits of the system model
 
+source [file join [file dirname [info script]] raw.tcl]
+
 namespace eval fit {
     variable pi [expr {acos(-1)}]
 }
@@ -696,4 +698,87 @@ proc fit::lag_frequency {frequencies values lag} {
         }
     }
     error "the phase never falls by $lag degrees over the sweep"
+}
+
+# Value of a sampled curve at one abscissa, by linear interpolation between rising abscissae
+proc fit::interpolate {xs ys x} {
+    fit::points "the interpolation" 2 $xs $ys
+    fit::number "the abscissa" $x
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        if {[lindex $xs $i] <= [lindex $xs $i-1]} {
+            error "the interpolation needs rising abscissae"
+        }
+    }
+    set tolerance [expr {1e-9 * ([lindex $xs end] - [lindex $xs 0])}]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x0 [lindex $xs $i-1]
+        set x1 [lindex $xs $i]
+        if {$x >= $x0 - $tolerance && $x <= $x1 + $tolerance} {
+            return [expr {[lindex $ys $i-1] + ($x - $x0) / ($x1 - $x0) * ([lindex $ys $i] - [lindex $ys $i-1])}]
+        }
+    }
+    error "$x lies outside the sweep from [lindex $xs 0] to [lindex $xs end]"
+}
+
+# Pump current at zero differential input at each point of a sweep of vtune, from two
+#   sweeps at different inputs: returns a list of {level offset slope}
+proc fit::rest_offsets {levels firstInputs firstCurrents secondInputs secondCurrents} {
+    fit::points "the pump's offset" 2 $levels $firstInputs $firstCurrents $secondInputs $secondCurrents
+    set result {}
+    foreach level $levels v0 $firstInputs i0 $firstCurrents v1 $secondInputs i1 $secondCurrents {
+        if {$v1 == $v0} {
+            error "the two sweeps have the same input at vtune $level, so they give no slope"
+        }
+        set slope [expr {($i1 - $i0) / ($v1 - $v0)}]
+        lappend result [list $level [expr {$i0 - $slope * $v0}] $slope]
+    }
+    return $result
+}
+
+# Polynomial c0 + c1 x + ... of the given order by least squares, with the rms residual
+proc fit::polynomial {xs ys order} {
+    if {![string is integer -strict $order] || $order < 0} {
+        error "a polynomial's order must be a whole number, not '$order'"
+    }
+    fit::points "the polynomial" [expr {$order + 2}] $xs $ys
+    set rows [lmap x $xs {
+        set row {}
+        for {set power 0} {$power <= $order} {incr power} {
+            lappend row [expr {$x ** $power}]
+        }
+        set row
+    }]
+    return [fit::least_squares $rows $ys]
+}
+
+# Value of largest magnitude among the samples whose abscissa lies within [low, high], with its sign
+proc fit::largest_within {xs ys low high} {
+    fit::points "the largest value" 1 $xs $ys
+    set largest {}
+    foreach x $xs y $ys {
+        if {$x >= $low && $x <= $high && ($largest eq "" || abs($y) > abs($largest))} {
+            set largest $y
+        }
+    }
+    if {$largest eq ""} {
+        error "no sample lies within $low to $high"
+    }
+    return $largest
+}
+
+# Every plot of a raw file, which must hold the given number
+proc fit::plots {raw count} {
+    set plots [raw::read_file $raw]
+    if {[llength $plots] != $count} {
+        error "$raw holds [llength $plots] plots, not $count"
+    }
+    return $plots
+}
+
+# Read one printed figure of a log, refusing a missing or garbled one
+proc fit::figure {text name log} {
+    if {![regexp "(?m)^$name = (\\S+)\\s*\$" $text -> value] || [catch {fit::number $name $value}]} {
+        error "no number for $name in $log"
+    }
+    return $value
 }

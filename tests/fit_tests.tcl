@@ -332,5 +332,75 @@ check lag_garbled {
     expect_error "unequal lists" {fit::lag_frequency {1e6 2e6} {{1 0}} 45} "*one value for each*"
 }
 
+puts "pump offset over vtune"
+# Synthetic pump: 0.25 mA/V of input, and an offset of 0.05 uA + 0.4 uA per vdd of distance
+# from mid-window + 1.5 uA per vdd squared, at 1.8 V
+proc pump_current {level input} {
+    set x [expr {$level / 1.8 - 0.5}]
+    return [expr {0.25e-3 * $input + 0.05e-6 + 0.4e-6 * $x + 1.5e-6 * $x * $x}]
+}
+set pumpLevels {}
+for {set i 0} {$i <= 24} {incr i} {
+    lappend pumpLevels [expr {0.36 + 0.045 * $i}]
+}
+check rest_offsets {
+    set first [lrepeat [llength $pumpLevels] -4e-3]
+    set second [lrepeat [llength $pumpLevels] 4e-3]
+    set rows [fit::rest_offsets $pumpLevels $first [lmap v $pumpLevels {pump_current $v -4e-3}] \
+        $second [lmap v $pumpLevels {pump_current $v 4e-3}]]
+    lassign [lindex $rows 0] level offset slope
+    expect_near "level" $level 0.36 1e-12
+    expect_near "offset at 0.2 vdd (uA)" [expr {1e6 * $offset}] [expr {0.05 - 0.12 + 0.135}] 1e-9
+    expect_near "slope (mA/V)" [expr {1e3 * $slope}] 0.25 1e-9
+
+    # The drives given in the other order, and unequal drives about a non-zero rest
+    set swapped [fit::rest_offsets $pumpLevels $second [lmap v $pumpLevels {pump_current $v 4e-3}] \
+        $first [lmap v $pumpLevels {pump_current $v -4e-3}]]
+    expect_near "offset, drives swapped (uA)" [expr {1e6 * [lindex $swapped 0 1]}] 0.065 1e-9
+    set rows [fit::rest_offsets $pumpLevels [lrepeat 25 1e-3] [lmap v $pumpLevels {pump_current $v 1e-3}] \
+        [lrepeat 25 7e-3] [lmap v $pumpLevels {pump_current $v 7e-3}]]
+    expect_near "offset from unequal drives (uA)" [expr {1e6 * [lindex $rows end 1]}] [expr {0.05 + 0.12 + 0.135}] 1e-9
+}
+check rest_offsets_refusals {
+    expect_error "equal drives" {fit::rest_offsets {0.5 0.6} {1e-3 1e-3} {1e-6 2e-6} {1e-3 1e-3} {1e-6 2e-6}} "*same input*"
+    expect_error "a garbled current" {fit::rest_offsets {0.5 0.6} {0 0} {1e-6 x} {1e-3 1e-3} {1e-6 2e-6}} "*not a finite number*"
+    expect_error "a missing point" {fit::rest_offsets {0.5 0.6} {0 0} {1e-6} {1e-3 1e-3} {1e-6 2e-6}} "*one value of each kind*"
+}
+check polynomial {
+    set xs [lmap v $pumpLevels {expr {$v / 1.8 - 0.5}}]
+    set ys [lmap v $pumpLevels {pump_current $v 0}]
+    lassign [fit::polynomial $xs $ys 3] coefficients residual
+    expect_near "c0 (uA)" [expr {1e6 * [lindex $coefficients 0]}] 0.05 1e-9
+    expect_near "c1 (uA)" [expr {1e6 * [lindex $coefficients 1]}] 0.4 1e-9
+    expect_near "c2 (uA)" [expr {1e6 * [lindex $coefficients 2]}] 1.5 1e-9
+    expect_near "c3 (uA)" [expr {1e6 * [lindex $coefficients 3]}] 0 1e-9
+    expect_near "residual" $residual 0 1e-15
+    lassign [fit::polynomial [lreverse $xs] [lreverse $ys] 2] reversed
+    expect_near "c1, points reversed (uA)" [expr {1e6 * [lindex $reversed 1]}] 0.4 1e-9
+    expect_error "too few points" {fit::polynomial {0 0.1 0.2} {1 2 3} 3} "*5 or more*"
+    expect_error "a garbled point" {fit::polynomial {0 0.1 0.2 0.3 0.4} {1 2 x 3 4} 3} "*not a finite number*"
+    expect_error "a fractional order" {fit::polynomial {0 0.1 0.2 0.3 0.4} {1 2 3 4 5} 1.5} "*whole number*"
+}
+check interpolate {
+    expect_near "between points" [fit::interpolate {0.2 0.4 0.6} {1.0 2.0 4.0} 0.5] 3.0 1e-12
+    expect_near "at the last point" [fit::interpolate {0.2 0.4 0.6} {1.0 2.0 4.0} 0.6] 4.0 1e-12
+    expect_error "outside the sweep" {fit::interpolate {0.2 0.4 0.6} {1.0 2.0 4.0} 0.7} "*outside*"
+    expect_error "falling abscissae" {fit::interpolate {0.6 0.4 0.2} {1.0 2.0 4.0} 0.5} "*rising*"
+    expect_error "a garbled value" {fit::interpolate {0.2 0.4 0.6} {1.0 x 4.0} 0.5} "*not a finite number*"
+}
+check largest_within {
+    expect_near "negative end larger" [fit::largest_within {0.1 0.2 0.5 0.8 0.9} {9 -0.3 0.1 0.2 9} 0.2 0.8] -0.3 0
+    expect_near "positive end larger" [fit::largest_within {0.1 0.2 0.5 0.8 0.9} {9 -0.2 0.1 0.3 9} 0.2 0.8] 0.3 0
+    expect_near "reversed order" [fit::largest_within {0.9 0.8 0.5 0.2 0.1} {9 0.3 0.1 -0.2 9} 0.2 0.8] 0.3 0
+    expect_error "an empty window" {fit::largest_within {0.1 0.9} {1 2} 0.2 0.8} "*no sample*"
+    expect_error "a garbled value" {fit::largest_within {0.1 0.5} {1 x} 0.2 0.8} "*not a finite number*"
+}
+check figure {
+    set text "gain = 1.5\nrest_lock_detp = 1.25536\nbroken = nan\n"
+    expect_near "a figure" [fit::figure $text rest_lock_detp log] 1.25536 0
+    expect_error "a missing figure" {fit::figure $text rest_lock_detn log} "*no number*"
+    expect_error "a garbled figure" {fit::figure $text broken log} "*no number*"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -327,6 +327,53 @@ check margin_garbled {
     expect_error "unequal lists" {system::margin {1 2 3} {{1 0} {0.5 0}}} "*equal lists*"
 }
 
+puts "headroom of the charge pump"
+# An output device, a tail switch, an off device and an amplifier with two input halves
+set pumpDevices {}
+foreach {name drain gate source} {mo out g vss sw t en vss off o2 g vss ea xa nm et eu et bias vss fa ya nm ft fu ft bias vdd} {
+    lappend pumpDevices [dict create name $name drain $drain gate $gate source $source]
+}
+proc pump_state {rooms} {
+    set state [dict create]
+    foreach {name vds vdsat id} $rooms {
+        dict set state $name vds $vds
+        dict set state $name vdsat $vdsat
+        dict set state $name id $id
+    }
+    return $state
+}
+check headroom_least {
+    set state [pump_state {mo 0.30 0.10 40e-6 sw 0.01 0.2 40e-6 off 0.0 0.3 1e-9 ea 0.5 0.05 3e-6 eu 0.35 0.05 3e-6 fa -0.4 -0.06 3e-6 fu -0.45 -0.05 3e-6}]
+    lassign [figures::headroom $pumpDevices $state 0.1 0.5e-6 {en} {nm}] room name
+    expect_near "least room, output device" $room 0.20 1e-12
+    if {$name ne "mo"} {
+        error "the least room is at $name, not mo"
+    }
+    dict set state eu vds 0.20
+    lassign [figures::headroom $pumpDevices $state 0.1 0.5e-6 {en} {nm}] room name
+    expect_near "least room, NMOS tail" $room 0.15 1e-12
+    if {$name ne "eu"} {
+        error "the least room is at $name, not eu"
+    }
+    lassign [figures::headroom [lreverse $pumpDevices] $state 0.1 0.5e-6 {en} {nm}] room
+    expect_near "least room, devices reversed" $room 0.15 1e-12
+}
+check headroom_hand_over {
+    # the NMOS half's tail has left saturation, so that half is skipped and the PMOS half judged
+    set state [pump_state {mo 0.30 0.10 40e-6 sw 0.01 0.2 40e-6 off 0.0 0.3 1e-9 ea 0.02 0.05 1e-6 eu 0.06 0.05 2e-6 fa -0.4 -0.06 3e-6 fu -0.2 -0.05 3e-6}]
+    lassign [figures::headroom $pumpDevices $state 0.1 0.5e-6 {en} {nm}] room name
+    expect_near "least room with the NMOS half handed over" $room 0.15 1e-12
+    dict set state fu vds -0.12
+    expect_error "both halves out" {figures::headroom $pumpDevices $state 0.1 0.5e-6 {en} {nm}} "*no input half*"
+}
+check headroom_garbled {
+    set state [pump_state {mo 0.30 0.10 40e-6 sw 0.01 0.2 40e-6 off 0.0 0.3 1e-9 ea 0.5 0.05 3e-6 eu 0.35 0.05 3e-6 fa -0.4 -0.06 3e-6 fu -0.45 -0.05 3e-6}]
+    dict unset state mo vdsat
+    expect_error "a missing vdsat" {figures::headroom $pumpDevices $state 0.1 0.5e-6 {en} {nm}} "*no vdsat of mo*"
+    dict set state mo vdsat garbled
+    expect_error "a garbled vdsat" {figures::headroom $pumpDevices $state 0.1 0.5e-6 {en} {nm}} "*no vdsat of mo*"
+}
+
 if {[llength $misses]} {
     puts "listed misses: [join $misses {, }]"
 }
