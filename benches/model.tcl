@@ -36,6 +36,17 @@ puts [format "fit took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0
 set channel [open [file join $top::folder fit.txt] w]
 puts $channel $fit
 close $channel
+
+# Pump offset in lock at the tracking thresholds, as the model carries it
+foreach {name threshold} {low th_track_lo high th_track_hi} {
+    set share [expr {[dict get $fit $threshold] - 0.5}]
+    set offset 0.0
+    foreach power {3 2 1 0} {
+        set offset [expr {$offset * $share + [dict get $fit pump_off_lock$power]}]
+    }
+    puts "pump_offset_${name}_ua = [format %.4f [expr {1e6 * $offset}]]"
+}
+
 set saves {v(supp) v(vtune) v(tank) v(env_re) v(env_im) v(osc_en) v(sense) v(locked) v(preset)}
 foreach unit [system::units] {
     lappend saves v(bank$unit)
@@ -221,6 +232,7 @@ if {![dict get $check locked]} {
     lassign [figures::ratio $residualPhasor $main] real imaginary
     set copy [list [expr {1.0 - $real}] [expr {-$imaginary}]]
     puts [format "transistors: copy %.3f dB and %.2f degrees against the main path" [figures::db [tone::magnitude $copy]] [tone::phase_deg $copy]]
+    puts "copy_phase_transistor_deg = [format %.3f [tone::phase_deg $copy]]"
 
     # The model's copy against its main path at the trimmed codes
     set envelope [list [lindex [raw::vector [dict get $best plot] v(env_re)] end] [lindex [raw::vector [dict get $best plot] v(env_im)] end]]
@@ -231,6 +243,7 @@ if {![dict get $check locked]} {
     lassign [figures::ratio [figures::product $copyGain $envelope] $mainGain] real imaginary
     set modelCopy [list [expr {-$real}] [expr {-$imaginary}]]
     puts [format "model: copy %.3f dB and %.2f degrees against the main path" [figures::db [tone::magnitude $modelCopy]] [tone::phase_deg $modelCopy]]
+    puts "copy_phase_model_deg = [format %.3f [tone::phase_deg $modelCopy]]"
     puts [format "transistors: suppression %.2f dB at bank code %d, gain code %d; model %.2f dB" $measured $bank $gain [dict get $best final]]
     puts "suppression_error_db = [format %.3f [expr {abs([dict get $best final] - $measured)}]]"
 }

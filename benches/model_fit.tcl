@@ -10,6 +10,7 @@ namespace eval fit {
     variable codes {0 4 8 12 15}
     variable shares {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
     variable gainCode 8
+    variable offsetShares {0.2 0.8 0.025}
     variable values [dict create]
 }
 
@@ -556,7 +557,7 @@ proc fit::detector {copies} {
     # Runs 5 and 6 repeat run 0 at a quarter and at two and a half times the acquisition LO. Their six
     # phases give the amplitude of the detector's response however far the limiter's delay moves the null.
     set deck [fit::patch $deck "let failed = 0\n" [string cat "let failed = 0\nlet kneelow = 0.25\nlet kneehigh = 2.5\n" \
-        "let kneescale = 0\nlet kneeamplow = 0\nlet kneeamphigh = 0\nlet ampacq = 0\nlet offlock = 0\n"]]
+        "let kneescale = 0\nlet kneeamplow = 0\nlet kneeamphigh = 0\nlet ampacq = 0\nlet offlock = 0\nlet nullres = 0\n"]]
     set deck [fit::patch $deck "while run lt 5\n" "while run lt 7\n"]
     set deck [fit::patch $deck "  alter @vlamp\[dc\] = \$&lampv\n" [string cat \
         "  if run ge 5\n    alter @vsense\[dc\] = 0\n    alter @vramp\[dc\] = 0\n    let kneescale = kneelow\n" \
@@ -571,11 +572,14 @@ proc fit::detector {copies} {
         "    if run eq 5\n      let kneeamplow = sqrt(c1*c1 + s1*s1)\n    else\n      let kneeamphigh = sqrt(c1*c1 + s1*s1)\n    end\n" \
         "  end\n  if (run eq 0) + (run eq 2)\n"]]
 
-    # Split the offset off the locked null as the bench does in acquisition
+    # Split the offset off the locked null as the bench does in acquisition, and keep the null of
+    # the trimmed residual, where the bench's loop would settle
     set deck [fit::patch $deck "      let nullunc = xm - dm/slope\n" "      let nullunc = xm - dm/slope\n      let offlock = -c0lock/slope\n"]
+    set deck [fit::patch $deck "      let resid = omag\[1\]\n" "      let resid = omag\[1\]\n      let nullres = xm - dm/slope\n"]
     set deck [fit::patch $deck "\nif failed gt 0\n" [string cat "\nlet low_lo = 1000*kneelow*loacq\nlet high_lo = 1000*kneehigh*loacq\n" \
         "let low_amplitude = 1000*kneeamplow\nlet high_amplitude = 1000*kneeamphigh\nlet acquisition_amplitude = 1000*ampacq\n" \
         "let copy_deg = deg*hc_p\[1\]\nlet norton_deg = deg*(is_p\[0\] - ha_p\[0\])\nlet lock_offset = deg*offlock\n" \
+        "let residual_null = deg*nullres\necho \"residual_null_deg = \$&residual_null\"\n" \
         "echo \"locked_offset_deg = \$&lock_offset\"\n" \
         "echo \"low_lo_mv = \$&low_lo\"\necho \"low_amplitude_mv = \$&low_amplitude\"\n" \
         "echo \"high_lo_mv = \$&high_lo\"\necho \"high_amplitude_mv = \$&high_amplitude\"\n" \
@@ -592,7 +596,7 @@ proc fit::detector {copies} {
                   gain_uncancelled_mv_per_rad pump_acquisition_ua_per_rad pump_uncancelled_ua_per_rad pump_residual_ua_per_rad
                   locked_null_deg acquisition_static_deg acquisition_offset_deg low_lo_mv low_amplitude_mv high_lo_mv high_amplitude_mv
                   acquisition_amplitude_mv
-                  copy_phase_deg norton_phase_deg locked_offset_deg} {
+                  copy_phase_deg norton_phase_deg locked_offset_deg residual_null_deg} {
         set figure($name) [fit::figure $text $name $log]
     }
 
@@ -627,6 +631,7 @@ proc fit::detector {copies} {
     fit::keep off_lock $figure(locked_offset_deg) deg -45 45
     puts [format "  check: locked null %.2f deg, copy path at gain code %d %.2f deg in the bench against %.2f deg in the macro" \
         $figure(locked_null_deg) $code $figure(copy_phase_deg) $copyPhase]
+    puts [format "  check: the trimmed residual's null puts the copy %.2f deg off the main path in the bench" $figure(residual_null_deg)]
     puts [format "  check: pump per radian %.2f uA uncancelled, %.2f uA on the trimmed residual" \
         $figure(pump_uncancelled_ua_per_rad) $figure(pump_residual_ua_per_rad)]
 
@@ -644,9 +649,11 @@ proc fit::detector {copies} {
         / ($figure(pump_acquisition_ua_per_rad) / $figure(gain_acquisition_mv_per_rad))}]
 }
 
-# Pump transconductance with the ramp at 0 and at vdd, and the pole of the detector's load
-#   as the pump sees it, from DC and AC runs of phase_detector and charge_pump at rest
+# Pump transconductance with the ramp at 0 and at vdd, the pole of the detector's load as the
+#   pump sees it, and the pump's offset against vtune, from DC and AC runs of phase_detector and
+#   charge_pump at rest
 proc fit::pump {benchRatio} {
+    variable offsetShares
     puts "charge pump and detector load"
     set name pump
     set raw [file join $top::folder $name.raw]
@@ -665,10 +672,23 @@ proc fit::pump {benchRatio} {
         append deck "alter vramp dc = $level\ndc iinject -2e-6 2e-6 0.5e-6\nwrite $raw v(detp) v(detn) i(vvtune)\n"
     }
     append deck "alter vramp dc = 0\nac dec 20 1e6 1e9\nwrite $raw v(detp) v(detn)\n"
-    append deck "alter vramp dc = $vdd\nac dec 20 1e6 1e9\nwrite $raw i(vvtune)\n.endc\n.end\n"
+    append deck "alter vramp dc = $vdd\nac dec 20 1e6 1e9\nwrite $raw i(vvtune)\n"
+
+    # Print the detector's rest levels in acquisition and in lock
+    set modes [list acquisition 0 lock $vdd]
+    foreach {mode level} $modes {
+        append deck "alter vramp dc = $level\nalter vsense dc = $level\nop\n"
+        foreach node {detp detn} {
+            append deck "let rest = v($node)\necho \"rest_${mode}_$node = \$&rest\"\n"
+        }
+    }
+    append deck ".endc\n.end\n"
     file delete $raw
-    top::simulate $name $deck
+    set log [top::simulate $name $deck]
     set plots [fit::plots $raw 4]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
 
     # Fit the pump's current against the detector's differential output
     set slopes {}
@@ -691,10 +711,54 @@ proc fit::pump {benchRatio} {
         [dict get $load residual] [expr {[dict get $load dc] / 1e3}] [expr {[dict get $load pole] / 1e6}]]
 
     # Take the loop's pole where the pump's output current lags 45 degrees in lock, because the
-    # pump's slow output mirrors add their own poles to the detector's load
+    # pump's mirrors add their own poles to the detector's load
     set plot [lindex $plots 3]
     set frequencies [lmap value [raw::vector $plot frequency] {lindex $value 0}]
     fit::keep f_det [fit::lag_frequency $frequencies [raw::vector $plot i(vvtune)] 45] Hz 1e6 1e9
+
+    # Sweep vtune over the tracking window with the pump's inputs held at the detector's rest
+    # levels and 2 mV either side of them. The pump alone converges at each point of the sweep,
+    # where the detector in place needs hundreds of iterations, and the pump's gates draw nothing.
+    lassign $offsetShares first last step
+    set name pump_offset
+    set raw [file join $top::folder $name.raw]
+    set deck "* pump offset against vtune\n.include \"$top::header\"\n.include \"$top::netlist\"\n"
+    append deck "Vdd vdd 0 {vdd}\nIpump vdd ib_pump 50u\nVen en 0 {vdd}\nVramp ramp 0 0\nVvtune vtune 0 {vdd/2}\n"
+    append deck "Vdetp detp 0 0\nVdetn detn 0 0\nXpump detp detn ramp vtune en ib_pump vdd 0 charge_pump\n"
+    append deck ".control\nset appendwrite\n"
+    foreach {mode level} $modes {
+        append deck "alter vramp dc = $level\n"
+        foreach half {-2e-3 2e-3} {
+            append deck "alter vdetp dc = [expr {[fit::figure $text rest_${mode}_detp $log] + $half}]\n"
+            append deck "alter vdetn dc = [expr {[fit::figure $text rest_${mode}_detn $log] - $half}]\n"
+            append deck "dc vvtune [expr {$first * $vdd}] [expr {($last + 0.5 * $step) * $vdd}] [expr {$step * $vdd}]\n"
+            append deck "write $raw v(vtune) v(detp) v(detn) i(vvtune)\n"
+        }
+    }
+    append deck ".endc\n.end\n"
+    file delete $raw
+    top::simulate $name $deck
+    set plots [fit::plots $raw 4]
+
+    # Fit a cubic in vtune/vdd - 0.5 to the current at zero input in each mode. A source's current
+    # flows into its positive node, so i(vvtune) is the pump's current into vtune.
+    foreach {mode level} $modes key {acq lock} {
+        lassign [lrange $plots 0 1] negative positive
+        set plots [lrange $plots 2 end]
+        set levels [raw::vector $negative v(vtune)]
+        set inputs [lmap plot [list $negative $positive] {raw::difference [raw::vector $plot v(detp)] [raw::vector $plot v(detn)]}]
+        set rows [fit::rest_offsets $levels [lindex $inputs 0] [raw::vector $negative i(vvtune)] \
+            [lindex $inputs 1] [raw::vector $positive i(vvtune)]]
+        set shares [lmap row $rows {expr {[lindex $row 0] / $vdd - 0.5}}]
+        set offsets [lmap row $rows {lindex $row 1}]
+        lassign [fit::polynomial $shares $offsets 3] coefficients residual
+        foreach coefficient $coefficients power {0 1 2 3} {
+            fit::keep pump_off_$key$power $coefficient A -1e-4 1e-4
+        }
+        puts [format "  %s: offset at %.2f, 0.50 and %.2f vdd %s uA" $mode $first $last [join [lmap share [list $first 0.5 $last] {
+            format %+.3f [expr {1e6 * [fit::interpolate $levels $offsets [expr {$share * $vdd}]]}]}] {, }]]
+        fit::residual "the $mode offset" [format "%.3g uA rms off the cubic over %d points" [expr {1e6 * $residual}] [llength $offsets]]
+    }
 }
 
 # Loop filter alone, flattened so that its capacitor node can be driven: R1, C1 and C2 from AC,

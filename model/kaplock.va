@@ -81,6 +81,10 @@ parameter real lo_knee = 0.107789 from (0:inf);
 parameter real gm_ratio = 0.394643 from (0:inf);
 parameter real f_det = 1.28904e+07 from (0:inf);
 
+// pump's output current at rest, A, a cubic in vtune/vdd - 0.5, in acquisition and in lock
+parameter real pump_off_acq0 = 0, pump_off_acq1 = 0, pump_off_acq2 = 0, pump_off_acq3 = 0;
+parameter real pump_off_lock0 = 0, pump_off_lock1 = 0, pump_off_lock2 = 0, pump_off_lock3 = 0;
+
 // loop filter and preset
 parameter real r1 = 4246.59 from (0:inf);
 parameter real c1_value = 2.01011e-11 from (0:inf);
@@ -101,6 +105,7 @@ real offset_ghz, mag, ph;
 real ga_re, ga_im, gm_re, gm_im, gr_re, gr_im, gc_re, gc_im, ft_re, ft_im, h_re, h_im;
 real a_re, a_im, r_re, r_im, main_level, residual;
 real lo, acq_term, lock_term, slope, pump;
+real share, offset_acq, offset_lock;
 real high, low;
 
 // logic level of an input, 0 to 1
@@ -199,9 +204,12 @@ analog begin
     I(detector_out) <+ scale * ddt(V(detector_out))
         - scale * pi2 * f_det * ((1 - track) * acq_term + track * lock_term - V(detector_out));
 
-    // pump: transconductance falls from the acquisition tail to the locked pair along the ramp
+    // pump: transconductance and offset go from the acquisition tail to the locked pair along the ramp
     slope = gm_ratio + (1 - gm_ratio) * (1 - tail);
-    pump = aux * slope * V(detector_out);
+    share = V(vtune) / vdd - 0.5;
+    offset_acq = pump_off_acq0 + share * (pump_off_acq1 + share * (pump_off_acq2 + share * pump_off_acq3));
+    offset_lock = pump_off_lock0 + share * (pump_off_lock1 + share * (pump_off_lock2 + share * pump_off_lock3));
+    pump = aux * (slope * V(detector_out) + offset_lock + (offset_acq - offset_lock) * (1 - tail));
 
     // pump compliance, its output mirrors leaving saturation within about 0.15 V of either rail
     if (pump > 0)
