@@ -542,6 +542,11 @@ proc fit::detector {copies} {
     }
     set copyPhase [lindex $copies $code 1]
 
+    # Read the copy's ratio to the main path in the bench's trimmed residual
+    if {![regexp {(?m)^let a = (\S+)} $text -> ratio] || [catch {fit::number "the bench's copy ratio" $ratio}]} {
+        error "benches/detector.sp sets no copy ratio a for its trimmed residual"
+    }
+
     # Use the corner's models, cells and supply
     set lines [split $text \n]
     set deck "[lindex $lines 0]\n.include \"$top::header\"\n.include \"$top::netlist\"\n"
@@ -628,10 +633,16 @@ proc fit::detector {copies} {
     # that path's phase plus 180 less the null. The offset is split off as in acquisition.
     set static [expr {$figure(locked_null_deg) - $figure(locked_offset_deg)}]
     fit::keep chi_lock [fit::wrap [expr {$copyPhase + 180.0 - $static}]] deg -180 180
-    fit::keep off_lock $figure(locked_offset_deg) deg -45 45
+
+    # Take the locked offset from the trimmed residual's null, where the loop settles. A linear
+    # multiplier would leave only (1 - a) tan(static) there, but the detector settles about a
+    # degree off, as the macro does, so the rest of that null becomes the model's offset.
+    set linear [expr {(1.0 - $ratio) * tan($static * $fit::pi / 180.0) * 180.0 / $fit::pi}]
+    fit::keep off_lock [expr {$figure(residual_null_deg) - $linear}] deg -45 45
     puts [format "  check: locked null %.2f deg, copy path at gain code %d %.2f deg in the bench against %.2f deg in the macro" \
         $figure(locked_null_deg) $code $figure(copy_phase_deg) $copyPhase]
-    puts [format "  check: the trimmed residual's null puts the copy %.2f deg off the main path in the bench" $figure(residual_null_deg)]
+    puts [format "  check: offset %.3f deg on the uncancelled interferer; the trimmed residual (a = %s) settles the copy %.2f deg off the main path, %.3f deg of it linear" \
+        $figure(locked_offset_deg) $ratio $figure(residual_null_deg) $linear]
     puts [format "  check: pump per radian %.2f uA uncancelled, %.2f uA on the trimmed residual" \
         $figure(pump_uncancelled_ua_per_rad) $figure(pump_residual_ua_per_rad)]
 
