@@ -773,8 +773,10 @@ proc fit::pump {benchRatio} {
 }
 
 # Loop filter alone, flattened so that its capacitor node can be driven: R1, C1 and C2 from AC,
-#   and the preset from DC with vtune and the capacitor node held together
+#   the preset from DC with vtune and the capacitor node held together, and the leak with the
+#   preset low
 proc fit::loop_filter {} {
+    variable offsetShares
     puts "loop filter"
     set name filter
     set raw [file join $top::folder $name.raw]
@@ -794,10 +796,13 @@ proc fit::loop_filter {} {
     append deck "ac lin 1 $frequency $frequency\nwrite $raw i(vvtune) i(vc1)\n"
     append deck "alter @vvtune\[acmag\] = 0\nalter @vc1\[acmag\] = 1\nac lin 1 $frequency $frequency\nwrite $raw i(vvtune) i(vc1)\n"
     append deck "alter vpreset dc = $vdd\ndc vhold [expr {0.3 * $vdd}] [expr {0.7 * $vdd}] [expr {0.005 * $vdd}]\n"
+    append deck "write $raw v(hold) i(vvtune) i(vc1)\n"
+    lassign $offsetShares first last step
+    append deck "alter vpreset dc = 0\ndc vhold [expr {$first * $vdd}] [expr {($last + 0.5 * $step) * $vdd}] [expr {$step * $vdd}]\n"
     append deck "write $raw v(hold) i(vvtune) i(vc1)\n.endc\n.end\n"
     file delete $raw
     top::simulate $name $deck
-    set plots [fit::plots $raw 3]
+    set plots [fit::plots $raw 4]
 
     # Read the admittances. A source's current flows into its positive node, so the filter's is its negative.
     set omega [expr {2 * $fit::pi * $frequency}]
@@ -830,6 +835,20 @@ proc fit::loop_filter {} {
         fit::keep $key [expr {1.0 / [lindex $line 1]}] ohm 10 1e6
         fit::residual $key [format "%.2g A rms off the line within 5%% of vdd" $residual]
     }
+
+    # Fit a cubic in vtune/vdd - 0.5 to the current that the filter leaks into vtune with the
+    # preset low, through both pins, because C1's share reaches vtune through R1. The preset's
+    # switches and divider leak microamperes at the fast hot corner.
+    set plot [lindex $plots 3]
+    set levels [raw::vector $plot v(hold)]
+    set leaks [lmap vtune [raw::vector $plot i(vvtune)] capacitor [raw::vector $plot i(vc1)] {expr {$vtune + $capacitor}}]
+    lassign [fit::polynomial [lmap level $levels {expr {$level / $vdd - 0.5}}] $leaks 3] coefficients residual
+    foreach coefficient $coefficients power {0 1 2 3} {
+        fit::keep filter_leak$power $coefficient A -1e-4 1e-4
+    }
+    puts [format "  leak into vtune at %.2f, 0.50 and %.2f vdd: %s uA" $first $last [join [lmap share [list $first 0.5 $last] {
+        format %+.4f [expr {1e6 * [fit::interpolate $levels $leaks [expr {$share * $vdd}]]}]}] {, }]]
+    fit::residual "the leak" [format "%.3g uA rms off the cubic over %d points" [expr {1e6 * $residual}] [llength $leaks]]
     return [dict create r1 $r1 c2 $c2]
 }
 

@@ -93,6 +93,9 @@ parameter real r_preset = 8548.09 from (0:inf);
 parameter real r_preset_c1 = 3393.35 from (0:inf);
 parameter real v_preset = 0.499336;
 
+// filter's leak into vtune with the preset low, A, a cubic in vtune/vdd - 0.5
+parameter real filter_leak0 = 0, filter_leak1 = 0, filter_leak2 = 0, filter_leak3 = 0;
+
 // window comparator thresholds, shares of vdd
 parameter real th_search_lo = 0.300289, th_search_hi = 0.699998;
 parameter real th_track_lo = 0.200304, th_track_hi = 0.80005;
@@ -105,7 +108,7 @@ real offset_ghz, mag, ph;
 real ga_re, ga_im, gm_re, gm_im, gr_re, gr_im, gc_re, gc_im, ft_re, ft_im, h_re, h_im;
 real a_re, a_im, r_re, r_im, main_level, residual;
 real lo, acq_term, lock_term, slope, pump;
-real share, offset_acq, offset_lock;
+real share, offset_acq, offset_lock, leak;
 real high, low;
 
 // logic level of an input, 0 to 1
@@ -222,6 +225,8 @@ analog begin
     I(vtune, c1) <+ V(vtune, c1) / r1;
     I(c1) <+ c1_value * ddt(V(c1)) + V(c1) * 1e-12;
     I(vtune) <+ hold * (V(vtune) - v_preset * vdd) / r_preset;
+    leak = filter_leak0 + share * (filter_leak1 + share * (filter_leak2 + share * filter_leak3));
+    I(vtune) <+ -(1 - hold) * leak;
     I(c1) <+ hold * (V(c1) - v_preset * vdd) / r_preset_c1;
 
     // window comparator, search window while sense is low
