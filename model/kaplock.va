@@ -64,37 +64,37 @@ parameter real ga_mag = 3.52805, ga_ph = 142.825, ga_dmag = -0.203622, ga_dph = 
 parameter real gm_mag = 7.56935, gm_ph = -35.733, gm_dmag = -0.057641, gm_dph = -96.6875;
 parameter real gr_mag = 7.61944, gr_ph = -34.6733, gr_dmag = -0.0406524, gr_dph = -96.3857;
 parameter real gc_mag = 0.220014, gc_ph = -165.833, gc_dmag = 0.40493, gc_dph = -82.7792;
-parameter real ft_mag = 0.000986687, ft_ph = 68.9654, ft_dmag = 0.386548, ft_dph = -27.5087;
+parameter real ft_mag = 0.000986687, ft_ph = 68.9654, ft_dmag = 0.386548, ft_dph = -27.5088;
 
 // detector and pump: A per radian at the reference signal and LO amplitudes, null phases in degrees,
 // and the offsets of detector and pump as degrees of that gain, which stay when the tank beats freely
-parameter real k_acq = 0.000158314;
+parameter real k_acq = 0.000167327;
 parameter real s_acq_ref = 0.0557878 from (0:inf);
 parameter real lo_acq_ref = 0.163399 from (0:inf);
-parameter real chi_acq = -170.355;
-parameter real k_lock = 6.93094e-05;
+parameter real chi_acq = -170.353;
+parameter real k_lock = 7.36556e-05;
 parameter real s_lock_ref = 0.118727 from (0:inf);
 parameter real lo_lock_ref = 0.539853 from (0:inf);
-parameter real chi_lock = 15.7181;
-parameter real off_acq = -0.0140601, off_lock = -0.0165064;
-parameter real lo_knee = 0.107789 from (0:inf);
-parameter real gm_ratio = 0.394643 from (0:inf);
-parameter real f_det = 1.28904e+07 from (0:inf);
+parameter real chi_lock = 15.7191;
+parameter real off_acq = -0.0126061, off_lock = -1.00903;
+parameter real lo_knee = 0.107794 from (0:inf);
+parameter real gm_ratio = 0.391675 from (0:inf);
+parameter real f_det = 1.63561e+07 from (0:inf);
 
 // pump's output current at rest, A, a cubic in vtune/vdd - 0.5, in acquisition and in lock
-parameter real pump_off_acq0 = 0, pump_off_acq1 = 0, pump_off_acq2 = 0, pump_off_acq3 = 0;
-parameter real pump_off_lock0 = 0, pump_off_lock1 = 0, pump_off_lock2 = 0, pump_off_lock3 = 0;
+parameter real pump_off_acq0 = 5.54239e-08, pump_off_acq1 = 2.14429e-08, pump_off_acq2 = 5.11165e-07, pump_off_acq3 = -1.16507e-06;
+parameter real pump_off_lock0 = 2.10263e-08, pump_off_lock1 = 7.26887e-09, pump_off_lock2 = 3.5798e-07, pump_off_lock3 = -7.61409e-07;
 
 // loop filter and preset
 parameter real r1 = 4246.59 from (0:inf);
 parameter real c1_value = 2.01011e-11 from (0:inf);
-parameter real c2_value = 3.37923e-12 from (0:inf);
+parameter real c2_value = 3.77187e-12 from (0:inf);
 parameter real r_preset = 8548.09 from (0:inf);
 parameter real r_preset_c1 = 3393.35 from (0:inf);
 parameter real v_preset = 0.499336;
 
 // filter's leak into vtune with the preset low, A, a cubic in vtune/vdd - 0.5
-parameter real filter_leak0 = 0, filter_leak1 = 0, filter_leak2 = 0, filter_leak3 = 0;
+parameter real filter_leak0 = 6.24772e-09, filter_leak1 = -3.29429e-09, filter_leak2 = -3.49138e-09, filter_leak3 = -4.29204e-09;
 
 // window comparator thresholds, shares of vdd
 parameter real th_search_lo = 0.300289, th_search_hi = 0.699998;
