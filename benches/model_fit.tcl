@@ -10,6 +10,7 @@ namespace eval fit {
     variable codes {0 4 8 12 15}
     variable shares {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
     variable gainCode 8
+    variable offsetShares {0.2 0.8 0.025}
     variable values [dict create]
 }
 
@@ -91,15 +92,6 @@ proc fit::ac_plots {raw count} {
     }]
     if {[llength $plots] != $count} {
         error "$raw holds [llength $plots] AC plots, not $count"
-    }
-    return $plots
-}
-
-# Every plot of a raw file, which must hold the given number
-proc fit::plots {raw count} {
-    set plots [raw::read_file $raw]
-    if {[llength $plots] != $count} {
-        error "$raw holds [llength $plots] plots, not $count"
     }
     return $plots
 }
@@ -529,14 +521,6 @@ proc fit::patch {text from to {count 1}} {
     return [string map [list $from $to] $text]
 }
 
-# Read one printed figure of a log, refusing a missing or garbled one
-proc fit::figure {text name log} {
-    if {![regexp "(?m)^$name = (\\S+)\\s*\$" $text -> value] || [catch {fit::number $name $value}]} {
-        error "no number for $name in $log"
-    }
-    return $value
-}
-
 # Detector and pump from a copy of benches/detector.sp, with two more acquisition runs at other
 #   LO drives for the limiter's knee
 #   copies: small-signal gc of every gain code, as {mag ph}
@@ -558,6 +542,11 @@ proc fit::detector {copies} {
     }
     set copyPhase [lindex $copies $code 1]
 
+    # Read the copy's ratio to the main path in the bench's trimmed residual
+    if {![regexp {(?m)^let a = (\S+)} $text -> ratio] || [catch {fit::number "the bench's copy ratio" $ratio}]} {
+        error "benches/detector.sp sets no copy ratio a for its trimmed residual"
+    }
+
     # Use the corner's models, cells and supply
     set lines [split $text \n]
     set deck "[lindex $lines 0]\n.include \"$top::header\"\n.include \"$top::netlist\"\n"
@@ -573,7 +562,7 @@ proc fit::detector {copies} {
     # Runs 5 and 6 repeat run 0 at a quarter and at two and a half times the acquisition LO. Their six
     # phases give the amplitude of the detector's response however far the limiter's delay moves the null.
     set deck [fit::patch $deck "let failed = 0\n" [string cat "let failed = 0\nlet kneelow = 0.25\nlet kneehigh = 2.5\n" \
-        "let kneescale = 0\nlet kneeamplow = 0\nlet kneeamphigh = 0\nlet ampacq = 0\nlet offlock = 0\n"]]
+        "let kneescale = 0\nlet kneeamplow = 0\nlet kneeamphigh = 0\nlet ampacq = 0\nlet offlock = 0\nlet nullres = 0\n"]]
     set deck [fit::patch $deck "while run lt 5\n" "while run lt 7\n"]
     set deck [fit::patch $deck "  alter @vlamp\[dc\] = \$&lampv\n" [string cat \
         "  if run ge 5\n    alter @vsense\[dc\] = 0\n    alter @vramp\[dc\] = 0\n    let kneescale = kneelow\n" \
@@ -588,11 +577,14 @@ proc fit::detector {copies} {
         "    if run eq 5\n      let kneeamplow = sqrt(c1*c1 + s1*s1)\n    else\n      let kneeamphigh = sqrt(c1*c1 + s1*s1)\n    end\n" \
         "  end\n  if (run eq 0) + (run eq 2)\n"]]
 
-    # Split the offset off the locked null as the bench does in acquisition
+    # Split the offset off the locked null as the bench does in acquisition, and keep the null of
+    # the trimmed residual, where the bench's loop would settle
     set deck [fit::patch $deck "      let nullunc = xm - dm/slope\n" "      let nullunc = xm - dm/slope\n      let offlock = -c0lock/slope\n"]
+    set deck [fit::patch $deck "      let resid = omag\[1\]\n" "      let resid = omag\[1\]\n      let nullres = xm - dm/slope\n"]
     set deck [fit::patch $deck "\nif failed gt 0\n" [string cat "\nlet low_lo = 1000*kneelow*loacq\nlet high_lo = 1000*kneehigh*loacq\n" \
         "let low_amplitude = 1000*kneeamplow\nlet high_amplitude = 1000*kneeamphigh\nlet acquisition_amplitude = 1000*ampacq\n" \
         "let copy_deg = deg*hc_p\[1\]\nlet norton_deg = deg*(is_p\[0\] - ha_p\[0\])\nlet lock_offset = deg*offlock\n" \
+        "let residual_null = deg*nullres\necho \"residual_null_deg = \$&residual_null\"\n" \
         "echo \"locked_offset_deg = \$&lock_offset\"\n" \
         "echo \"low_lo_mv = \$&low_lo\"\necho \"low_amplitude_mv = \$&low_amplitude\"\n" \
         "echo \"high_lo_mv = \$&high_lo\"\necho \"high_amplitude_mv = \$&high_amplitude\"\n" \
@@ -609,7 +601,7 @@ proc fit::detector {copies} {
                   gain_uncancelled_mv_per_rad pump_acquisition_ua_per_rad pump_uncancelled_ua_per_rad pump_residual_ua_per_rad
                   locked_null_deg acquisition_static_deg acquisition_offset_deg low_lo_mv low_amplitude_mv high_lo_mv high_amplitude_mv
                   acquisition_amplitude_mv
-                  copy_phase_deg norton_phase_deg locked_offset_deg} {
+                  copy_phase_deg norton_phase_deg locked_offset_deg residual_null_deg} {
         set figure($name) [fit::figure $text $name $log]
     }
 
@@ -641,9 +633,16 @@ proc fit::detector {copies} {
     # that path's phase plus 180 less the null. The offset is split off as in acquisition.
     set static [expr {$figure(locked_null_deg) - $figure(locked_offset_deg)}]
     fit::keep chi_lock [fit::wrap [expr {$copyPhase + 180.0 - $static}]] deg -180 180
-    fit::keep off_lock $figure(locked_offset_deg) deg -45 45
+
+    # Take the locked offset from the trimmed residual's null, where the loop settles. A linear
+    # multiplier would leave only (1 - a) tan(static) there, but the detector settles about a
+    # degree off, as the macro does, so the rest of that null becomes the model's offset.
+    set linear [expr {(1.0 - $ratio) * tan($static * $fit::pi / 180.0) * 180.0 / $fit::pi}]
+    fit::keep off_lock [expr {$figure(residual_null_deg) - $linear}] deg -45 45
     puts [format "  check: locked null %.2f deg, copy path at gain code %d %.2f deg in the bench against %.2f deg in the macro" \
         $figure(locked_null_deg) $code $figure(copy_phase_deg) $copyPhase]
+    puts [format "  check: offset %.3f deg on the uncancelled interferer; the trimmed residual (a = %s) settles the copy %.2f deg off the main path, %.3f deg of it linear" \
+        $figure(locked_offset_deg) $ratio $figure(residual_null_deg) $linear]
     puts [format "  check: pump per radian %.2f uA uncancelled, %.2f uA on the trimmed residual" \
         $figure(pump_uncancelled_ua_per_rad) $figure(pump_residual_ua_per_rad)]
 
@@ -661,9 +660,11 @@ proc fit::detector {copies} {
         / ($figure(pump_acquisition_ua_per_rad) / $figure(gain_acquisition_mv_per_rad))}]
 }
 
-# Pump transconductance with the ramp at 0 and at vdd, and the pole of the detector's load
-#   as the pump sees it, from DC and AC runs of phase_detector and charge_pump at rest
+# Pump transconductance with the ramp at 0 and at vdd, the pole of the detector's load as the
+#   pump sees it, and the pump's offset against vtune, from DC and AC runs of phase_detector and
+#   charge_pump at rest
 proc fit::pump {benchRatio} {
+    variable offsetShares
     puts "charge pump and detector load"
     set name pump
     set raw [file join $top::folder $name.raw]
@@ -682,10 +683,23 @@ proc fit::pump {benchRatio} {
         append deck "alter vramp dc = $level\ndc iinject -2e-6 2e-6 0.5e-6\nwrite $raw v(detp) v(detn) i(vvtune)\n"
     }
     append deck "alter vramp dc = 0\nac dec 20 1e6 1e9\nwrite $raw v(detp) v(detn)\n"
-    append deck "alter vramp dc = $vdd\nac dec 20 1e6 1e9\nwrite $raw i(vvtune)\n.endc\n.end\n"
+    append deck "alter vramp dc = $vdd\nac dec 20 1e6 1e9\nwrite $raw i(vvtune)\n"
+
+    # Print the detector's rest levels in acquisition and in lock
+    set modes [list acquisition 0 lock $vdd]
+    foreach {mode level} $modes {
+        append deck "alter vramp dc = $level\nalter vsense dc = $level\nop\n"
+        foreach node {detp detn} {
+            append deck "let rest = v($node)\necho \"rest_${mode}_$node = \$&rest\"\n"
+        }
+    }
+    append deck ".endc\n.end\n"
     file delete $raw
-    top::simulate $name $deck
+    set log [top::simulate $name $deck]
     set plots [fit::plots $raw 4]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
 
     # Fit the pump's current against the detector's differential output
     set slopes {}
@@ -708,15 +722,61 @@ proc fit::pump {benchRatio} {
         [dict get $load residual] [expr {[dict get $load dc] / 1e3}] [expr {[dict get $load pole] / 1e6}]]
 
     # Take the loop's pole where the pump's output current lags 45 degrees in lock, because the
-    # pump's slow output mirrors add their own poles to the detector's load
+    # pump's mirrors add their own poles to the detector's load
     set plot [lindex $plots 3]
     set frequencies [lmap value [raw::vector $plot frequency] {lindex $value 0}]
     fit::keep f_det [fit::lag_frequency $frequencies [raw::vector $plot i(vvtune)] 45] Hz 1e6 1e9
+
+    # Sweep vtune over the tracking window with the pump's inputs held at the detector's rest
+    # levels and 2 mV either side of them. The pump alone converges at each point of the sweep,
+    # where the detector in place needs hundreds of iterations, and the pump's gates draw nothing.
+    lassign $offsetShares first last step
+    set name pump_offset
+    set raw [file join $top::folder $name.raw]
+    set deck "* pump offset against vtune\n.include \"$top::header\"\n.include \"$top::netlist\"\n"
+    append deck "Vdd vdd 0 {vdd}\nIpump vdd ib_pump 50u\nVen en 0 {vdd}\nVramp ramp 0 0\nVvtune vtune 0 {vdd/2}\n"
+    append deck "Vdetp detp 0 0\nVdetn detn 0 0\nXpump detp detn ramp vtune en ib_pump vdd 0 charge_pump\n"
+    append deck ".control\nset appendwrite\n"
+    foreach {mode level} $modes {
+        append deck "alter vramp dc = $level\n"
+        foreach half {-2e-3 2e-3} {
+            append deck "alter vdetp dc = [expr {[fit::figure $text rest_${mode}_detp $log] + $half}]\n"
+            append deck "alter vdetn dc = [expr {[fit::figure $text rest_${mode}_detn $log] - $half}]\n"
+            append deck "dc vvtune [expr {$first * $vdd}] [expr {($last + 0.5 * $step) * $vdd}] [expr {$step * $vdd}]\n"
+            append deck "write $raw v(vtune) v(detp) v(detn) i(vvtune)\n"
+        }
+    }
+    append deck ".endc\n.end\n"
+    file delete $raw
+    top::simulate $name $deck
+    set plots [fit::plots $raw 4]
+
+    # Fit a cubic in vtune/vdd - 0.5 to the current at zero input in each mode. A source's current
+    # flows into its positive node, so i(vvtune) is the pump's current into vtune.
+    foreach {mode level} $modes key {acq lock} {
+        lassign [lrange $plots 0 1] negative positive
+        set plots [lrange $plots 2 end]
+        set levels [raw::vector $negative v(vtune)]
+        set inputs [lmap plot [list $negative $positive] {raw::difference [raw::vector $plot v(detp)] [raw::vector $plot v(detn)]}]
+        set rows [fit::rest_offsets $levels [lindex $inputs 0] [raw::vector $negative i(vvtune)] \
+            [lindex $inputs 1] [raw::vector $positive i(vvtune)]]
+        set shares [lmap row $rows {expr {[lindex $row 0] / $vdd - 0.5}}]
+        set offsets [lmap row $rows {lindex $row 1}]
+        lassign [fit::polynomial $shares $offsets 3] coefficients residual
+        foreach coefficient $coefficients power {0 1 2 3} {
+            fit::keep pump_off_$key$power $coefficient A -1e-4 1e-4
+        }
+        puts [format "  %s: offset at %.2f, 0.50 and %.2f vdd %s uA" $mode $first $last [join [lmap share [list $first 0.5 $last] {
+            format %+.3f [expr {1e6 * [fit::interpolate $levels $offsets [expr {$share * $vdd}]]}]}] {, }]]
+        fit::residual "the $mode offset" [format "%.3g uA rms off the cubic over %d points" [expr {1e6 * $residual}] [llength $offsets]]
+    }
 }
 
 # Loop filter alone, flattened so that its capacitor node can be driven: R1, C1 and C2 from AC,
-#   and the preset from DC with vtune and the capacitor node held together
+#   the preset from DC with vtune and the capacitor node held together, and the leak with the
+#   preset low
 proc fit::loop_filter {} {
+    variable offsetShares
     puts "loop filter"
     set name filter
     set raw [file join $top::folder $name.raw]
@@ -736,10 +796,13 @@ proc fit::loop_filter {} {
     append deck "ac lin 1 $frequency $frequency\nwrite $raw i(vvtune) i(vc1)\n"
     append deck "alter @vvtune\[acmag\] = 0\nalter @vc1\[acmag\] = 1\nac lin 1 $frequency $frequency\nwrite $raw i(vvtune) i(vc1)\n"
     append deck "alter vpreset dc = $vdd\ndc vhold [expr {0.3 * $vdd}] [expr {0.7 * $vdd}] [expr {0.005 * $vdd}]\n"
+    append deck "write $raw v(hold) i(vvtune) i(vc1)\n"
+    lassign $offsetShares first last step
+    append deck "alter vpreset dc = 0\ndc vhold [expr {$first * $vdd}] [expr {($last + 0.5 * $step) * $vdd}] [expr {$step * $vdd}]\n"
     append deck "write $raw v(hold) i(vvtune) i(vc1)\n.endc\n.end\n"
     file delete $raw
     top::simulate $name $deck
-    set plots [fit::plots $raw 3]
+    set plots [fit::plots $raw 4]
 
     # Read the admittances. A source's current flows into its positive node, so the filter's is its negative.
     set omega [expr {2 * $fit::pi * $frequency}]
@@ -772,6 +835,20 @@ proc fit::loop_filter {} {
         fit::keep $key [expr {1.0 / [lindex $line 1]}] ohm 10 1e6
         fit::residual $key [format "%.2g A rms off the line within 5%% of vdd" $residual]
     }
+
+    # Fit a cubic in vtune/vdd - 0.5 to the current that the filter leaks into vtune with the
+    # preset low, through both pins, because C1's share reaches vtune through R1. The preset's
+    # switches and divider leak microamperes at the fast hot corner.
+    set plot [lindex $plots 3]
+    set levels [raw::vector $plot v(hold)]
+    set leaks [lmap vtune [raw::vector $plot i(vvtune)] capacitor [raw::vector $plot i(vc1)] {expr {$vtune + $capacitor}}]
+    lassign [fit::polynomial [lmap level $levels {expr {$level / $vdd - 0.5}}] $leaks 3] coefficients residual
+    foreach coefficient $coefficients power {0 1 2 3} {
+        fit::keep filter_leak$power $coefficient A -1e-4 1e-4
+    }
+    puts [format "  leak into vtune at %.2f, 0.50 and %.2f vdd: %s uA" $first $last [join [lmap share [list $first 0.5 $last] {
+        format %+.4f [expr {1e6 * [fit::interpolate $levels $leaks [expr {$share * $vdd}]]}]}] {, }]]
+    fit::residual "the leak" [format "%.3g uA rms off the cubic over %d points" [expr {1e6 * $residual}] [llength $leaks]]
     return [dict create r1 $r1 c2 $c2]
 }
 
