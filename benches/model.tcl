@@ -215,7 +215,7 @@ foreach name {transistor retransistor} {
     set plot [top::run $name [dict create bank $bank gain $gain aux_en 1 osc_en 1 sense 1 preset 0 \
         tones $tones stop 700e-9 step $step save $transistorSaves ic [preset::initial $vtune]]]
     set times [raw::vector $plot time]
-    set check [tone::lock_check $times [top::differential $plot xk.tankp xk.tankn] [raw::vector $plot v(vtune)] $interferer 500e-9 700e-9]
+    set check [tone::lock_check $times [top::differential $plot xk.tankp xk.tankn] [raw::vector $plot v(vtune)] $interferer 500e-9 700e-9 [top::tracking_window]]
     if {[dict get $check locked]} {
         break
     }

@@ -131,12 +131,10 @@ proc tone::period {times values start stop} {
 
 # Lock check: period over the window and each half, a still vtune, and vtune inside the tracking window
 #   window: the tracking window's thresholds {low high} in volts; a run that ends outside it would raise a flag
-proc tone::lock_check {times tank vtune frequency start stop {window {}} {tolerance 1e-4} {drift 2e-3}} {
-    if {[llength $window]} {
-        lassign $window low high
-        if {[llength $window] != 2 || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
-            error "the tracking window \"$window\" is not two thresholds, low then high"
-        }
+proc tone::lock_check {times tank vtune frequency start stop window {tolerance 1e-4} {drift 2e-3}} {
+    lassign $window low high
+    if {[llength $window] != 2 || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+        error "the tracking window \"$window\" is not two thresholds, low then high"
     }
     set reference [expr {1.0 / $frequency}]
     set middle [expr {0.5 * ($start + $stop)}]
@@ -161,11 +159,9 @@ proc tone::lock_check {times tank vtune frequency start stop {window {}} {tolera
         vtune_end [lindex $means end]]
 
     # Refuse a final vtune outside the tracking window
-    if {[llength $window]} {
-        set inside [expr {[lindex $means end] >= $low && [lindex $means end] <= $high}]
-        dict set result in_window $inside
-        dict set result locked [expr {$locked && $inside}]
-    }
+    set inside [expr {[lindex $means end] >= $low && [lindex $means end] <= $high}]
+    dict set result in_window $inside
+    dict set result locked [expr {$locked && $inside}]
     return $result
 }
 

@@ -103,6 +103,7 @@ check lock_window_garbled {
     expect_error "a window given high then low" {tone::lock_check $stillTimes $stillTone $still 1.6e9 200e-9 400e-9 {1.44 0.36}} "*not two thresholds*"
     expect_error "a window of one threshold" {tone::lock_check $stillTimes $stillTone $still 1.6e9 200e-9 400e-9 {0.36}} "*not two thresholds*"
     expect_error "a window that is not a number" {tone::lock_check $stillTimes $stillTone $still 1.6e9 200e-9 400e-9 {low 1.44}} "*not two thresholds*"
+    expect_error "no window" {tone::lock_check $stillTimes $stillTone $still 1.6e9 200e-9 400e-9 {}} "*not two thresholds*"
 }
 check largest_other_known_answer {
     # the 1.3 GHz tone lies 9 bins of 33.3 MHz below 1.6 GHz in a 30 ns window
