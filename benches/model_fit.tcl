@@ -559,6 +559,9 @@ proc fit::detector {copies} {
     # Step by 20 ps, which moves every figure by less than 0.5% and 0.05 deg at tt and halves the time
     set deck [fit::patch $deck {tran 10p $&tstop 0 10p} {tran 20p $&tstop 0 20p}]
 
+    # Skip the runs at the band's edges, which feed no parameter of the model; the copy's edge figures are void
+    set deck [fit::patch $deck "while edge lt 2\n" "while edge lt 0\n"]
+
     # Runs 5 and 6 repeat run 0 at a quarter and at two and a half times the acquisition LO. Their six
     # phases give the amplitude of the detector's response however far the limiter's delay moves the null.
     set deck [fit::patch $deck "let failed = 0\n" [string cat "let failed = 0\nlet kneelow = 0.25\nlet kneehigh = 2.5\n" \
