@@ -4,11 +4,11 @@ set -u
 cd "$(dirname "$0")/.."
 corners=${CORNERS:-"tt ss_cold ss_hot ff_cold ff_hot"}
 edges=${EDGES:-"1p5:1.5e9 1p7:1.7e9"}
-jobs=2
+jobs=${JOBS:-2}
 folder=build/band_edges
 mkdir -p "$folder"
 
-# Run the cancel bench at every corner and edge, two at a time
+# Run the cancel bench at every corner and edge, two at a time unless JOBS says otherwise
 running=0
 for corner in $corners; do
     for edge in $edges; do
