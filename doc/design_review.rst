@@ -1,7 +1,7 @@
 Design review of the kaplock plan
 =================================
 
-The plan was reviewed before any circuit was designed, by hand calculation only. Each row gives the failing case that was shown, its severity, the fix that the design carries, and the run that covers it. Findings DR-1 to DR-11 come from the first review. Findings SR-1 and SR-2 come from a second reading of the plan. Findings FC-1 to FC-14 come from the review of the first circuit on transistors, and their runs are those of the sign-off run that the README's results table names. Status is ``done`` where the covering run exists and passes, ``open`` where it does not exist yet or misses.
+The plan was reviewed before any circuit was designed, by hand calculation only. Each row gives the failing case that was shown, its severity, the fix that the design carries, and the run that covers it. Findings DR-1 to DR-11 come from the first review. Findings SR-1 and SR-2 come from a second reading of the plan. Findings FC-1 to FC-14 come from the review of the first circuit on transistors, and their runs are those of the sign-off run that the README's results table names. Findings WC-1, WC-3, WC-4 and WC-9 come from the review of the whole circuit, and PR-2 from the review of the revised plan; their runs are those of the same sign-off run unless the row names another. Status is ``done`` where the covering run exists and passes, ``open`` where it does not exist yet or misses.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +175,33 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - Every device copied with m carries mult of the same value, and the extraction of ilo_core gives each merged array its mult.
      - cancel bench's ``trim_code`` at each sample
      - done (trim codes 5 to 8 over the samples, every sample cancels)
+   * - WC-1
+     - The pump's output mirrors left about 1.7 uA of offset 0.2 vdd from mid-window, 1.0 to 1.6 degrees of static error that the model, fitted at mid-window, did not have.
+     - blocks model_agreement
+     - The NMOS mirror's input is held at vtune by a rail-to-rail amplifier, and every matched device of the pump is an m copy of one finger. The model carries the pump's offset as a cubic in vtune from a DC sweep of the pump at rest, and the detector's null on the trimmed residual as its locked offset.
+     - pump bench at every corner (project rows ``pump_offset_lock``, ``pump_offset_acquisition``, ``pump_compliance``, ``pump_headroom``), model bench (``pump_offset_low_ua``, ``pump_offset_high_ua``, ``copy_phase_transistor_deg``, ``copy_phase_model_deg``, row ``model_agreement``)
+     - open: the pump's offset is 0.03 to 0.21 uA over the tracking window at every corner, under 0.15 degrees; the model's agreement is 0.13 to 2.28 dB at four corners and 3.54 dB at ss_hot, from the copy's amplitude (listed in signoff/pending)
+   * - WC-3
+     - The varactor gates' bias passed 7 to 20% of a vtune step onto the gate and let it leak away over about 80 ns, a slow pole-zero pair inside the locked loop, and the tune bench read inside that transient.
+     - blocks the first lock's settling
+     - Coupling MIMs about 50 times each varactor group's largest capacitance and 300 kohm gate feeds, so that under 2% of a vtune step reaches a gate. The tune bench holds vtune from the start of each threshold's run.
+     - tune bench at every corner (``step_creep_mhz``, project row ``step_creep``), cancel bench's ``reruns`` at every corner and sample
+     - open: the step creep is 0.05 to 0.09 MHz at every corner, but the first locked run needed its rerun at ff_hot, where the locked crossover lies below the filter's zero, and at mismatch sample 2 of tt (listed in signoff/pending)
+   * - WC-4
+     - The tuning slope at the tracking thresholds was under 2% of its peak, so a lock near the window's edge crawled.
+     - blocks lock time
+     - The varactor is four groups whose steps sit near 0.27, 0.42, 0.58 and 0.73 vdd, the upper two on a follower of vtune.
+     - tune bench at every corner (``slope_*_mhz_per_v``, project rows ``slope_ratio`` and ``edge_slope_ratio``), the tuning and overlap rows on the extracted core
+     - done: slope_ratio 0.69 to 0.89 and edge_slope_ratio 0.43 to 0.61, with the tuning, overlap and start-up rows met on the extracted core; make model-sweep has not run since
+   * - WC-9
+     - Near the band's lower edge at ff_cold the loop ran vtune to 0.10 V, outside the tracking window, and the cancel bench accepted the lock; at ff_hot the copy settled 5.5 degrees off.
+     - possible false pass, and lost suppression near the band's edge
+     - The lock check refuses a final vtune outside the tracking window. The loop filter's divider switch is regular-Vt, which removes 2 to 3 uA of leak into vtune at ff_hot, and the pump's offset and compliance are fixed as WC-1 says. The detector bench prints its locked null at 1.50, 1.60 and 1.70 GHz.
+     - measurement tests ``lock_refuses_vtune_outside_window``, ``lock_window_edges`` and ``lock_window_garbled``; filter bench (project rows ``filter_zero`` and ``filter_leak``); detector bench (``null_spread_deg``, project row ``detector_null_spread``); ``make band-edges`` in the datasheet
+     - open: the lock check refuses a vtune outside the window, and the leak and the pump's compliance are fixed; the null still moves 17.3 to 20.6 degrees over the band (listed in signoff/pending, one attempt on the detector bench in doc/records), and make band-edges ran at ff_cold and ff_hot at 1.50 GHz only on this circuit (datasheet)
+   * - PR-2
+     - Varactor groups that meet a fifth of the peak slope at the thresholds still let the loop gain vary about 5:1, and the spread curve moves capacitance swing outside the search thresholds.
+     - loses margin in dwell, settling and overlap
+     - Slope within 2:1 over the search window and at least a third of its peak at the tracking thresholds, the varactor and its coupling MIMs grown for the overlap, the centring figure read at half the capacitance swing, the dwell and settling counted at the lowest slope (design notes).
+     - tune bench at every corner (project rows ``slope_ratio``, ``edge_slope_ratio``, ``tuning_overlap``, ``varactor_centring``)
+     - done for the slopes, the overlap and the centring; the recount at the lowest slope, in the design notes, finds the search dwell and the lock dwell short at ff_hot (listed in signoff/pending with the acquisition crossover)

@@ -6,9 +6,9 @@ kaplock is a SKY130 analog hard macro for wideband receivers. It amplifies a 1.0
 
 kaplock takes the antenna signal through an off-chip balun and delivers it to the mixer at out_p and out_n. The main path is two pseudo-differential stages with staggered peaks. lna_input is a resistive shunt-feedback stage that matches the input and drives node A, where a 52 nH lumped coil across the two sides and 270 fF of MIM a side peak it near 1.25 GHz. lna_sum is a cascoded transconductor into the summing load, two lumped coils of 25 nH from vdd to the outputs damped by a 530 ohm shunt resistor, which peak near 1.83 GHz. Together they keep the main path flat within 3 dB from 1.0 to 2.0 GHz.
 
-Node A also drives ilo_injection, a cascoded transconductor of 21.8 mS per side into the tank of ilo_core. The tank is two lumped coils of 2 nH (Q 10 at 1.6 GHz) from vdd, a 15-unit thermometer bank of cap_mim_m3_1 with NMOS switches, and inversion-mode nfet_01v8 varactors on vtune. The varactor gates are AC-coupled to the tank through MIMs and biased at half the supply plus the Vgs of a replica, so that the varactor's steepest slope sits mid-window at every supply. The cross-coupled NMOS pair oscillates from a 2 mA tail that ramps up with osc_en. The oscillator locks to the interferer, which it amplifies far more than a desired signal 300 MHz away. injection_buffer turns the tank voltage into a current of opposite sign at the summing load, so the interferer cancels there. Its gain is set by gain[3:0] through a ratio mirror whose current follows (18.25 + code)/(25 - code), which gives 9 dB of range in steps of 0.58 to 0.68 dB.
+Node A also drives ilo_injection, a cascoded transconductor of 21.8 mS per side into the tank of ilo_core. The tank is two lumped coils of 2 nH (Q 10 at 1.6 GHz) from vdd, a 15-unit thermometer bank of cap_mim_m3_1 with NMOS switches, and inversion-mode nfet_01v8 varactors in four groups. Each group's gate is AC-coupled to the tank through a MIM about 50 times its largest capacitance and fed through 300 kohm from a ratiometric ladder, so that the groups' steps sit near 0.27, 0.42, 0.58 and 0.73 of the supply and the tuning slope holds over the whole tracking window. The two lower groups have their channels on vtune and their gates one replica Vgs above their taps; the two upper groups have their channels on an NMOS follower one Vgs below vtune, so that their gates stay below the supply. The cross-coupled NMOS pair oscillates from a 2 mA tail that ramps up with osc_en. The oscillator locks to the interferer, which it amplifies far more than a desired signal 300 MHz away. injection_buffer turns the tank voltage into a current of opposite sign at the summing load, so the interferer cancels there. Its gain is set by gain[3:0] through a ratio mirror whose current follows (18.25 + code)/(25 - code), which gives 9 dB of range in steps of 0.58 to 0.68 dB.
 
-The copy must arrive with the interferer's amplitude and phase. The amplitude is set by the trim code. The phase is set by the phase-alignment loop. phase_detector multiplies its signal input with the tank voltage shifted by 90 degrees. Its signal input is node A while sense is low (acquisition) and the summing output while sense is high (locked). charge_pump turns the detector's output into a current, and its transconductance falls as the oscillator's tail ramps up, from about 1.2 mA/V in acquisition to 0.48 mA/V in lock at tt. loop_filter integrates the current onto vtune through 4.2 kohm in series with 20 pF, with 3.4 pF on the node. preset holds vtune at vdd/2. window_comparator flags vtune outside a search window (0.30 vdd to 0.70 vdd) while sense is low and outside a tracking window (0.20 vdd to 0.80 vdd) while sense is high. aux_en low turns the injection path off and gates osc_en inside the macro.
+The copy must arrive with the interferer's amplitude and phase. The amplitude is set by the trim code. The phase is set by the phase-alignment loop. phase_detector multiplies its signal input with the tank voltage shifted by 90 degrees. Its signal input is node A while sense is low (acquisition) and the summing output while sense is high (locked). charge_pump turns the detector's output into a current, and its transconductance falls as the oscillator's tail ramps up, from about 0.63 mA/V in acquisition to 0.25 mA/V in lock at tt (pump bench). An amplifier holds the input of its NMOS output mirror at vtune, so that its output offset stays under 0.35 uA over the tracking window. loop_filter integrates the current onto vtune through 4.2 kohm in series with 20 pF, with 3.4 pF on the node. preset holds vtune at vdd/2. window_comparator flags vtune outside a search window (0.30 vdd to 0.70 vdd) while sense is low and outside a tracking window (0.20 vdd to 0.80 vdd) while sense is high. aux_en low turns the injection path off and gates osc_en inside the macro.
 
 ## Operating modes
 

@@ -81,6 +81,16 @@ The last law was chosen from a fit of the exponent against the units' current, a
 
 **Shift from acquisition to lock.** In acquisition the tail is off and the tank is a tuned buffer, and in lock it oscillates. At the same vtune the oscillating tank runs below the small-signal tank, because the pair's gate capacitance grows when its tail conducts and the varactor averages its capacitance over the swing: 10.7 to 17.9 MHz with the schematic core and 5.7 to 13.4 MHz with the extracted core (tune bench, `shift_mhz`, every corner). The plan budgets 5 MHz, and signoff/pending lists the excess. With the acquisition error of the detector bench (at most 2.3 degrees, about 3.2 MHz) the sum stays within half the lock range below the free-running frequency at every corner (40 MHz or more on that side). The lock-range chirp spans 70 MHz each side of 1.60 GHz, because a 50 MHz span cut the lower edge of the lock range short once the free-running tank sat below 1.60 GHz.
 
+**Varactor gate bias was a slow pole-zero pair inside the loop.** Each varactor gate sat behind a 3.5 pF coupling MIM and about 21 kohm to vbias, itself fed through about 100 kohm, so a vtune step reached the gate by 7 to 20% and the rest leaked away with a time constant near 80 ns: a pole-zero pair near 2 MHz, under the locked crossover, and the creep of the first locked run at ff_hot. The coupling MIMs are now about 50 times each group's largest capacitance (nine 30 um units a gate), so a vtune step reaches the gate by under 2%, and 300 kohm gate feeds cost little Q. The tune bench steps vtune from 0.50 to 0.55 vdd at code 0 and reads the tank 20 ns and 1 us later (`step_creep_mhz`): 0.05 to 0.09 MHz at every corner against the project row's 0.3 MHz (extracted core).
+
+**The tuning slope collapsed at the window's edges.** One varactor's C-V step spans about 0.2 vdd, so at the tracking thresholds (0.2 and 0.8 vdd) the slope was under 2% of its peak, and a lock near the search window's edge crawled into the flat part (lock time at 1.572 GHz, make model-sweep). The varactor is now four groups whose steps sit near 0.27, 0.42, 0.58 and 0.73 vdd, from a ratiometric ladder. The least slope over the search window is now 0.69 to 0.89 of the greatest, and the slope at the weaker tracking threshold 0.43 to 0.61 of the peak (tune bench, `slope_ratio` and `edge_slope_ratio`, extracted core, every corner), against the project rows' 0.5 and 0.333. The spread curve moves part of the capacitance swing outside the search thresholds, so the groups grew to 12, 12, 14 and 14 units a side, and the bank unit to 10.1 um, to keep the overlap row. The model's single tanh in vtune still fits the spread curve, with a width of about 0.39 vdd, within 0.97 MHz rms at 1.6 GHz (model bench, tt).
+
+**The upper groups' gates would need more than the supply.** An inversion-mode varactor steps where its gate sits about one threshold above its channel, so a step at 0.73 vdd with the channel on vtune needs the gate near 0.73 vdd plus a threshold, above vdd at 1.62 V. The upper groups' channels therefore sit on `shift`, an NMOS follower one Vgs below vtune, with their gates on plain taps, and the lower groups' gates add the Vgs of 20-unit replicas to their taps. The follower widens the upper steps, which is why those groups carry 14 units.
+
+**Large coupling MIMs held the start kick.** The tune bench started the tank with 0.2 V of offset between its sides, and with coupling MIMs 50 times the varactor that offset rode onto the gates and leaked away through 300 kohm for microseconds, so the first codes read a moving tank. The kick is now 50 mV, and each threshold's run holds vtune from its start so the gates begin at their own operating point.
+
+**The drawn core grew.** The coupling MIMs take most of the core's area, now 157 080 um2 against 43 680 um2 (`signoff run signoff/ilo_core.toml`). layout/extract.tcl merges resistor segments and parallel MIM units as well as the MOS fingers, and keeps the capacitors that Magic marks floating when it merges resistor segments, so that the tune bench's time stays near 33 CPU-minutes a corner.
+
 **Slow tail of the locked loop near the null.** When the copy nearly matched the interferer (trim runs at codes 9 to 11), vtune still moved 2 to 8 mV over the DFT window after 600 ns at ss_cold, ff_hot and two mismatch samples (cancel bench runs `locked_9` and `locked_11` of the first circuit), and the lock check refused those runs. The limiting detector was blamed at first, but in the detector bench the first circuit's gain per radian does not collapse near the null: its gain at the trimmed residual is higher than at the uncancelled interferer, because the uncancelled interferer compresses it (detector bench, every corner, first circuit, ratio 1.04 to 1.98).
 
 **Linear locked detector.** Both signal stages of phase_detector are now degenerated (0.76 kohm between the sources, 150 uA a side, a gain of about 1.5 each), with the limiter's loads and pairs, so the signal path stays linear from the uncancelled interferer (90 to 145 mV at the summing output) down to the trimmed residual (1.8 to 2.9 mV) with the desired tones present. Two 3.2 fF MOS capacitors at the first stage's outputs put back the gate capacitance that the degeneration removes, so that the signal and LO delays still track. The gain ratio is 1.00 to 1.13 and the acquisition error 0.10 to 2.31 degrees (detector bench, every corner), against 1.04 to 1.98 and 2.02 to 6.57 degrees for the first circuit in the same bench. The Gilbert pair's tail was in triode at ss_cold and ss_hot, in the first circuit too. An lvt quad, a smaller common resistor on the second stage and a 0.1 V higher gate bias of the first stage put every device 0.1 V or more above saturation at ss_cold.
@@ -159,6 +169,12 @@ The system model (model/kaplock.va) and its bench (benches/model.tcl) were built
 
 **The pump's output mirrors were the loop's slowest pole.** Raising the locked transconductance 2.2 times made the transistor loop ring at 16 MHz at tt (vtune kept a 1.5 mV ripple after 700 ns, so the lock check refused the run) and at 3.3 MHz at ss_cold (cancel bench, ss_cold, 19 mV of ripple). The pump's mirrors of L = 6 um put its 45 degree lag at 5.7 MHz. Mirrors of L = 3 um move 10 MHz to 18 degrees of lag, at the cost of 1.7 uA of output offset 0.2 vdd from mid-window. The model's pole now comes from the pump's own lag in lock rather than from the detector's load alone, and with the 2.2 times gain it read 27.8 degrees of margin at ss_cold, as the transistors showed. The 1.4 times gain gives 49 degrees there.
 
+**The pump's offset followed vtune.** The L = 3 um output mirrors had no cascode and used nf fingers, and left about 1.7 uA of output offset at 0.2 vdd from mid-window, a static phase error of 1.0 to 1.6 degrees at the fitted 69 uA per radian that no block run at mid-window showed. The NMOS mirror's input is now held at vtune by a rail-to-rail amplifier (a PMOS and an NMOS half folded into one pair of loads, Cc with Rc for its own loop), so each output device sees the drain voltage of its input device, and every matched device is an m copy of one finger. Its output offset at rest is now 0.03 to 0.12 uA in lock and 0.06 to 0.21 uA in acquisition over the tracking window (pump bench, schematic, every corner), under 0.15 degrees of static error at the locked 60 to 104 uA per radian of the detector bench. The model's pump carries its offset as a cubic in vtune, fitted from a DC sweep of the pump with the detector at rest, and the model bench prints it at both tracking thresholds (`pump_offset_low_ua`, `pump_offset_high_ua`).
+
+**The loop filter leaked at ff_hot.** With preset low, the lvt PMOS switch at the top of the mid-supply divider leaked enough at ff_hot to float `mid` near vdd, and the lvt preset switches then leaked 2 to 3 uA into vtune, about 5 degrees of static error at ff_hot (DC sweep of the filter alone, ff_hot). The divider's switch is now a regular-Vt device. The filter bench reads the largest leak over the tracking window (`leak_na`, project row filter_leak, at most 10 nA): 0.46 nA at ff_hot and 0.002 nA at tt and ss_cold (signoff sim of the filter bench, schematic, commit f8f7f0f).
+
+**The copy still settles about a degree off the main path.** With the pump's offset gone, the transistors at tt settle with the copy 1.20 degrees off (model bench's transistor comparison, tt) and 1.35 degrees at the chosen code (cancel bench, tt). The detector's own offset on the uncancelled interferer is -0.02 degrees, and the pump's offset 0.08 uA, about 0.07 degrees, but the detector's null on the trimmed residual sits 0.97 degrees from the copy, of which only 0.04 degrees is the linear share (1 - a) tan psi of its locked null (the model fit's copy of the detector bench, tt). That null is now the model's locked offset, so the model settles 0.95 degrees off and agrees within 1.7 dB at tt. Its cause in the detector, with the desired tones 300 MHz each side of the interferer present, is still open.
+
 **Placing the search window lower cost retries at the other end.** A search window of 0.2 to 0.6 vdd, tried because vtune rises from acquisition to lock, made the worst lock time 4.67 us at tt and 4.55 us at ff_hot, with retries on flag_lo at the low end of the band. The window stays at 0.3 to 0.7 vdd.
 
 **A shorter search dwell lost ff_hot.** With a dwell of 20 cycles, 1.680 GHz at ff_hot took three retries and a new search and had not settled after 5.9 us, because the acquisition loop crosses over at 0.5 MHz there. The dwell stays at 25 cycles. A flag after lock now needs 8 cycles instead of 10, which brings the worst lock time at tt from 4.02 to 3.98 us.
@@ -173,7 +189,11 @@ The system model (model/kaplock.va) and its bench (benches/model.tcl) were built
 
 **The logic bench's persistent flag needed a lock inside the band.** With the fitted defaults, a lock at 1.837 GHz, between the two highest codes' windows, did not come within 5 us (logic bench), because the model's gains are fitted from 1.50 to 1.70 GHz and only extrapolated above. The case now locks at 1.70 GHz and then steps the interferer 40 MHz above the top code's window.
 
-**The model and the transistors disagree on a deep null.** At the same bank, preset and gain codes the transistors settle with the copy 1.0 to 1.6 degrees from the main path, and the model within 0.4 degrees, with amplitudes within 0.22 dB of each other. Near 30 dB of suppression that difference alone is 1 to 13 dB. The detector's static error cannot cause it, since it leaves only (1 - a) tan psi of phase at a = 1.01. An offset current at the pump of about 1.2 uA would, and none of the fitted block runs shows one. signoff/pending lists the row.
+**The model and the transistors disagreed on a deep null.** At the same bank, preset and gain codes the transistors settled with the copy 1.0 to 1.6 degrees from the main path, and the model within 0.4 degrees, which near 30 dB of suppression is 1 to 13 dB (CI run of 93c7ff4). The charge pump's offset explained most of it (WC-1, see Loop). With the pump's offset fitted against vtune and the detector's null on the trimmed residual as the model's locked offset, the copy's phase agrees within 0.42 degrees at every corner and the suppression within 0.13 to 2.28 dB at four corners (model bench, signoff sim of commit 61a591d at every corner). At ss_hot it differs by 3.54 dB, because the transistors' copy stands 0.27 dB above the main path and the model's 0.08 dB: an amplitude term, which the runs with vtune held around the lock have not been made to find yet.
+
+**The locked loop is slowest at ff_hot.** The first locked run at ff_hot still moved 3.5 mV over its window 400 ns after its preset (cancel bench, ff_hot, run `locked_8`), with vtune, the filter's C1, the detector's output and the pump's hold all decaying together with a time constant near 160 ns (the same deck run by hand with those nodes saved). The model puts the locked crossover there at 1.26 MHz, below the filter's 2.3 MHz zero, against 3.7 to 10.5 MHz at the other corners (model bench, ff_hot), so the loop settles at its crossover's pace. The rerun from where the run ended settles, and signoff/pending lists the case with mismatch sample 2 of tt, the other that needed it.
+
+**Search dwell and locked settling at the lowest slope.** The model's acquisition crossover at the handover's vtune is 0.36 MHz at ff_hot, 0.96 at ss_hot, 1.39 at tt, 2.1 at ff_cold and 4.8 MHz at ss_cold. Scaled by the least slope over the search window (slope_ratio 0.69 to 0.89, tune bench), the 0.5 us search dwell holds about one time constant of the acquisition loop at ff_hot, 2.5 at ss_hot and 3.8 at tt. Scaled by the slope at the weaker tracking threshold (edge_slope_ratio 0.43 to 0.61), the locked crossover at ff_hot falls to about 0.7 MHz, a time constant of about 230 ns against the 200 ns lock dwell. Both are short at ff_hot, where the loop's gain is lowest; the dwells are left for the lock-time work, which sets them from the loop's settling.
 
 ## Measurements
 ## Measurements
