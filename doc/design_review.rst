@@ -1,7 +1,7 @@
 Design review of the kaplock plan
 =================================
 
-The plan was reviewed before any circuit was designed, by hand calculation only. Each row gives the failing case that was shown, its severity, the fix that the design carries, and the run that covers it. Findings DR-1 to DR-11 come from the first review. Findings SR-1 and SR-2 come from a second reading of the plan. Findings FC-1 to FC-14 come from the review of the first circuit on transistors, and their runs are those of the sign-off run that the README's results table names. Findings WC-1, WC-3, WC-4 and WC-9 come from the review of the whole circuit, and PR-2 from the review of the revised plan; their runs are those of the same sign-off run unless the row names another. Status is ``done`` where the covering run exists and passes, ``open`` where it does not exist yet or misses.
+The plan was reviewed before any circuit was designed, by hand calculation only. Each row gives the failing case that was shown, its severity, the fix that the design carries, and the run that covers it. Findings DR-1 to DR-11 come from the first review. Findings SR-1 and SR-2 come from a second reading of the plan. Findings FC-1 to FC-14 come from the review of the first circuit on transistors, and their runs are those of the sign-off run that the README's results table names. Findings WC-1, WC-3, WC-4 and WC-9 come from the review of the whole circuit, and PR-2 from the review of the revised plan; their runs are those of the same sign-off run (CI run of c6e3cae) unless the row names another. Status is ``done`` where the covering run exists and passes, ``open`` where it does not exist yet or misses.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks suppression and lock time
      - The detector reads node A during acquisition and the ramp and the residual only when sense is high. osc_en ramps the tail through an RC. The loop filter keeps its zero.
      - handover bench at tt (project row ``handover_suppression``)
-     - done at tt (29.6 dB after the handover); the extreme corners locked in five of six cases (design notes)
+     - done at tt (29.8 dB after the handover); the extreme corners locked in five of six cases (design notes)
    * - DR-2
      - The acquisition loop is 8 to 100 times weaker than the locked loop, so the search ends on code 8.
      - blocks lock time
      - A limiter drives the detector's LO port, and the pump's transconductance follows the ramp.
      - model bench at every corner (``crossover_*_mhz`` and ``margin_*_deg`` in acquisition, along the ramp, at the sense step and in lock)
-     - done for the search: every corner locks within 4 us, and the phase margin is 47.9 degrees or more at every point. The acquisition crossover is 0.5 to 10.9 MHz against 1.5 to 3 MHz (listed in signoff/pending)
+     - done for the search: every corner locks within 4 us, and the phase margin is 78.2 degrees or more at every point. The acquisition crossover is 0.36 to 4.8 MHz against 1.5 to 3 MHz (listed in signoff/pending)
    * - DR-3
      - The lock range at -35 dBm is 2 to 5 MHz with 1 mA of injection.
      - blocks lock time and loop margin
      - ilo_injection gives 21.8 mS per side from 3.6 mA, and lna_input gives 16 dB to node A.
      - tune bench, lock range on each side at every corner (project rows ``lock_range_low`` and ``lock_range_high``)
-     - done (30.5 MHz or more on each side at every corner)
+     - done (31.7 MHz or more on each side at every corner)
    * - DR-4
      - A code step after lock breaks the lock that it corrects.
      - blocks lock time
      - Search window inside a wider tracking window, retries with preset, and no code change while osc_en is high.
      - logic bench (retry and code checks), model bench's lock-time sweep with every code edge within 2 MHz (``post_lock_retries``)
-     - done: the logic bench passes, and at most two retries occur in the sweep at any corner
+     - done: the logic bench passes, and at most one retry occurs in the sweep at any corner
    * - DR-5
      - Every exit from lock is one-way.
      - blocks the function after a loss of lock
@@ -54,7 +54,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - false pass of lock time
      - The model holds the tank's envelope with an amplitude-dependent conductance, f0 at small and large swing and with the tail on, the detector's error and offset at both LO drives, and the ramp.
      - model bench (``acquisition_vtune_v``, ``lock_time_us``, ``suppression_error_db``), handover bench at tt
-     - open: the model's locked suppression lies 0.9 to 12.7 dB above the transistors' (model_agreement unmet, listed). The model's vtune at the end of acquisition, 0.906 V at tt on bank code 6, is not yet compared with the handover bench on the same code
+     - open: the model's locked suppression lies within 0.13 to 2.28 dB of the transistors' at four corners and 3.54 dB at ss_hot (model_agreement unmet there, listed). The model's vtune at the end of acquisition, 0.897 V at tt on bank code 6, is not yet compared with the handover bench on the same code
    * - DR-8
      - A linear 4-bit trim cannot give 0.5 dB steps over 12 dB.
      - loses margin
@@ -66,13 +66,13 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - loses margin against 30 minutes
      - The trim code comes from one locked run and the buffer's gains, and each bench sets its minutes.
      - CPU times from signoff's logs in the design notes, ``make time-cancel``
-     - done (cancel takes 2.6 to 6.5 CPU-minutes a corner or sample)
+     - done for the trim prediction; the cancel bench now takes 19 to 33 minutes a corner or sample (summed ngspice run times, CI run of c6e3cae), with 600 ns locked runs
    * - DR-10
      - The level stretch row cannot be met at one trim code.
      - stretch only
      - None now. An amplitude loop belongs with the later envelope control.
      - model bench's level sweep (``suppression_range_db``, stretch)
-     - done as a record: 4.2 to 5.8 dB at the ends of -40 to -30 dBm, unmet as the finding predicted
+     - done as a record: 4.1 to 5.5 dB at the ends of -40 to -30 dBm, unmet as the finding predicted
    * - DR-11
      - Window, detector and pump headroom at 1.62 V.
      - loses margin
@@ -90,7 +90,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks suppression at a weak interferer or a high code
      - The locked input network of the detector adds a phase offset to its 90 degrees (theta_lock) that stands for the copy path from tank to output.
      - cancel bench, and the model (not built)
-     - done (copy within -1.5 to +4.0 degrees of the main path at the chosen code, every corner and sample)
+     - done (copy within -2.6 to +5.0 degrees of the main path at the chosen code, every corner and sample)
    * - FC-1
      - The varactor's C-V step sat at vtune = vdd - Vth, at the top of the window at 1.98 V, so the locked loop slewed into the flat part at ff_cold.
      - blocks suppression at ff_cold and ff_hot
@@ -102,13 +102,13 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks suppression at ss_cold, ff_hot and two samples
      - Both signal stages degenerated, linear from the uncancelled interferer to the trimmed residual. The detector bench showed that the first circuit's gain did not collapse either. The remaining slow locked loop is listed as ``locked_loop_settling``.
      - detector bench at every corner (project row ``detector_gain_ratio``), cancel bench at every corner and sample
-     - done (gain ratio 1.00 to 1.13, suppression 22.6 dB or more at every corner and 25.0 dB or more in every sample, one rerun from where the first lock ended at ff_hot)
+     - done (gain ratio 1.00 to 1.13, suppression 28.3 dB or more at every corner and 21.0 dB or more in every sample, one rerun from where the first lock ended at ff_hot and at sample 2)
    * - FC-3
      - The cancel bench took 18.5 to 23.9 CPU-minutes a corner.
      - loses margin against the CI time
      - Trim from one locked run and the buffer's gains from an .ac run of injection_buffer, then one run at the predicted code and at most one more. Neighbours only at the nominal typical run.
      - CPU times in the design notes
-     - done (2.6 to 6.5 CPU-minutes a corner or sample)
+     - done for the first circuit; the cancel bench now takes 19 to 33 minutes a corner or sample (CI run of c6e3cae)
    * - FC-4
      - The stability bench loaded the LNA with capacitors.
      - false confidence
@@ -138,7 +138,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - missing evidence for DR-1 and DR-4
      - The tune bench prints ``shift_mhz``, and ``make handover-corners`` runs ss_cold, ss_hot and ff_hot at 1.50 and 1.70 GHz.
      - tune bench at every corner, handover runs in the design notes
-     - done for the evidence: shift -5.7 to -13.4 MHz; the handover locked at five of six extreme cases and failed at ff_hot, 1.50 GHz (listed in signoff/pending)
+     - done for the evidence: shift -6.8 to -13.7 MHz; the handover locked at five of six extreme cases and failed at ff_hot, 1.50 GHz (listed in signoff/pending)
    * - FC-9
      - Both trim rows can hold only with exactly equal steps.
      - loses a row by arithmetic
@@ -156,13 +156,13 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks the handover if lost
      - The degenerated signal stages keep the limiter's loads and pairs, and two 3.2 fF MOS capacitors put back the gate capacitance that the degeneration removes.
      - detector bench at every corner (project row ``detector_acquisition_error``)
-     - done (0.10 to 2.31 degrees at every corner); misses at three crossed corners of the passives (listed in signoff/pending)
+     - done (0.09 to 2.31 degrees at every corner); misses at three crossed corners of the passives (listed in signoff/pending)
    * - FC-12
      - The sense step multiplies the loop gain.
      - blocks the locked crossover
      - The step measures 1.02 to 1.56, not 3 to 6, because the locked network attenuates more. The pump's acquisition tail doubled and the locked pair was sized for the first circuit's locked current per radian.
      - detector bench (``sense_step_ratio``), the model's crossover and margin at the sense step
-     - done: 47.9 to 107.4 degrees at the sense step over the corners, with the locked transconductance now 0.4 of the acquisition one
+     - done: 79.1 to 115.6 degrees at the sense step over the corners, with the locked transconductance now 0.4 of the acquisition one
    * - FC-13
      - Two design documents disagreed with the design.
      - misleads the next designer
@@ -174,7 +174,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - misleads the trim and the mismatch row
      - Every device copied with m carries mult of the same value, and the extraction of ilo_core gives each merged array its mult.
      - cancel bench's ``trim_code`` at each sample
-     - done (trim codes 5 to 8 over the samples, every sample cancels)
+     - done (trim codes 4 to 8 over the samples, every sample cancels, 21.0 dB or more)
    * - WC-1
      - The pump's output mirrors left about 1.7 uA of offset 0.2 vdd from mid-window, 1.0 to 1.6 degrees of static error that the model, fitted at mid-window, did not have.
      - blocks model_agreement
@@ -186,7 +186,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - blocks the first lock's settling
      - Coupling MIMs about 50 times each varactor group's largest capacitance and 300 kohm gate feeds, so that under 2% of a vtune step reaches a gate. The tune bench holds vtune from the start of each threshold's run.
      - tune bench at every corner (``step_creep_mhz``, project row ``step_creep``), cancel bench's ``reruns`` at every corner and sample
-     - open: the step creep is 0.05 to 0.09 MHz at every corner, but the first locked run needed its rerun at ff_hot, where the locked crossover lies below the filter's zero, and at mismatch sample 2 of tt (listed in signoff/pending)
+     - open: the step creep is 0.035 to 0.090 MHz at every corner, but the first locked run needed its rerun at ff_hot, where the locked crossover lies below the filter's zero, and at mismatch sample 2 of tt (listed in signoff/pending)
    * - WC-4
      - The tuning slope at the tracking thresholds was under 2% of its peak, so a lock near the window's edge crawled.
      - blocks lock time

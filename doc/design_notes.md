@@ -81,7 +81,7 @@ The last law was chosen from a fit of the exponent against the units' current, a
 
 **Shift from acquisition to lock.** In acquisition the tail is off and the tank is a tuned buffer, and in lock it oscillates. At the same vtune the oscillating tank runs below the small-signal tank, because the pair's gate capacitance grows when its tail conducts and the varactor averages its capacitance over the swing: 10.7 to 17.9 MHz with the schematic core and 5.7 to 13.4 MHz with the extracted core (tune bench, `shift_mhz`, every corner). The plan budgets 5 MHz, and signoff/pending lists the excess. With the acquisition error of the detector bench (at most 2.3 degrees, about 3.2 MHz) the sum stays within half the lock range below the free-running frequency at every corner (40 MHz or more on that side). The lock-range chirp spans 70 MHz each side of 1.60 GHz, because a 50 MHz span cut the lower edge of the lock range short once the free-running tank sat below 1.60 GHz.
 
-**Varactor gate bias was a slow pole-zero pair inside the loop.** Each varactor gate sat behind a 3.5 pF coupling MIM and about 21 kohm to vbias, itself fed through about 100 kohm, so a vtune step reached the gate by 7 to 20% and the rest leaked away with a time constant near 80 ns: a pole-zero pair near 2 MHz, under the locked crossover, and the creep of the first locked run at ff_hot. The coupling MIMs are now about 50 times each group's largest capacitance (nine 30 um units a gate), so a vtune step reaches the gate by under 2%, and 300 kohm gate feeds cost little Q. The tune bench steps vtune from 0.50 to 0.55 vdd at code 0 and reads the tank 20 ns and 1 us later (`step_creep_mhz`): 0.05 to 0.09 MHz at every corner against the project row's 0.3 MHz (extracted core).
+**Varactor gate bias was a slow pole-zero pair inside the loop.** Each varactor gate sat behind a 3.5 pF coupling MIM and about 21 kohm to vbias, itself fed through about 100 kohm, so a vtune step reached the gate by 7 to 20% and the rest leaked away with a time constant near 80 ns: a pole-zero pair near 2 MHz, under the locked crossover, and the creep of the first locked run at ff_hot. The coupling MIMs are now about 50 times each group's largest capacitance (nine 30 um units a gate), so a vtune step reaches the gate by under 2%, and 300 kohm gate feeds cost little Q. The tune bench steps vtune from 0.50 to 0.55 vdd at code 0 and reads the tank 20 ns and 1 us later (`step_creep_mhz`): 0.035 to 0.090 MHz at every corner against the project row's 0.3 MHz (extracted core, CI run of c6e3cae).
 
 **The tuning slope collapsed at the window's edges.** One varactor's C-V step spans about 0.2 vdd, so at the tracking thresholds (0.2 and 0.8 vdd) the slope was under 2% of its peak, and a lock near the search window's edge crawled into the flat part (lock time at 1.572 GHz, make model-sweep). The varactor is now four groups whose steps sit near 0.27, 0.42, 0.58 and 0.73 vdd, from a ratiometric ladder. The least slope over the search window is now 0.69 to 0.89 of the greatest, and the slope at the weaker tracking threshold 0.43 to 0.61 of the peak (tune bench, `slope_ratio` and `edge_slope_ratio`, extracted core, every corner), against the project rows' 0.5 and 0.333. The spread curve moves part of the capacitance swing outside the search thresholds, so the groups grew to 12, 12, 14 and 14 units a side, and the bank unit to 10.1 um, to keep the overlap row. The model's single tanh in vtune still fits the spread curve, with a width of about 0.39 vdd, within 0.97 MHz rms at 1.6 GHz (model bench, tt).
 
@@ -175,6 +175,8 @@ The system model (model/kaplock.va) and its bench (benches/model.tcl) were built
 
 **The copy still settles about a degree off the main path.** With the pump's offset gone, the transistors at tt settle with the copy 1.20 degrees off (model bench's transistor comparison, tt) and 1.35 degrees at the chosen code (cancel bench, tt). The detector's own offset on the uncancelled interferer is -0.02 degrees, and the pump's offset 0.08 uA, about 0.07 degrees, but the detector's null on the trimmed residual sits 0.97 degrees from the copy, of which only 0.04 degrees is the linear share (1 - a) tan psi of its locked null (the model fit's copy of the detector bench, tt). That null is now the model's locked offset, so the model settles 0.95 degrees off and agrees within 1.7 dB at tt. Its cause in the detector, with the desired tones 300 MHz each side of the interferer present, is still open.
 
+**The band's lower edge failed at the fast corners.** With the interferer at 1.50 GHz, `make band-edges` on the circuit before the new pump and the varactor groups refused the lock at ff_cold, where vtune ran down to 0.099 V, far below the tracking window, because the pump left its compliance there with 15.6 uA of offset; at ff_hot vtune still crept after its rerun, mostly from the loop filter's leak. The other eight cases locked with 26.6 to 34.4 dB. The fast corners also need the tank 25 degrees from its injection at 1.50 GHz, 0.42 of the lock range, because the injection buffer leads about 11 degrees more there (detector bench, `tank_lock_phase_1p5_deg`). On the present circuit both cases lock inside the window: 31.96 dB at ff_cold with vtune at 0.855 V, and 28.70 dB at ff_hot with vtune at 0.706 V after one rerun (make band-edges at 1.50 GHz, ff_cold and ff_hot).
+
 **Placing the search window lower cost retries at the other end.** A search window of 0.2 to 0.6 vdd, tried because vtune rises from acquisition to lock, made the worst lock time 4.67 us at tt and 4.55 us at ff_hot, with retries on flag_lo at the low end of the band. The window stays at 0.3 to 0.7 vdd.
 
 **A shorter search dwell lost ff_hot.** With a dwell of 20 cycles, 1.680 GHz at ff_hot took three retries and a new search and had not settled after 5.9 us, because the acquisition loop crosses over at 0.5 MHz there. The dwell stays at 25 cycles. A flag after lock now needs 8 cycles instead of 10, which brings the worst lock time at tt from 4.02 to 3.98 us.
@@ -217,4 +219,4 @@ Times are the sums of the ngspice run times that each bench instance logs, from 
 | logic | no corner | about 0.4, CI run of 45ebb1b |
 | flow | no corner | 3.2 (wall), CI run of 45ebb1b |
 
-The whole CI run took 19 minutes of wall time and 123 CPU-minutes, including the drawn core's configuration. The first circuit's cancel bench took 18.5 to 23.9 CPU-minutes a corner. A run of the tune bench with Magic's unmerged extraction took 5.4 times its schematic time, before layout/extract.tcl merged the fingers.
+The whole CI run took 19 minutes of wall time and 123 CPU-minutes, including the drawn core's configuration. These times predate the varactor groups, the new pump and the 600 ns locked runs: in the CI run of c6e3cae, with two other simulations beside it, the summed ngspice run times were 19 to 33 minutes for each cancel instance, 48 to 52 for each tune corner, 35 to 43 for each model corner and 27 for the handover, and the whole run took 113.5 minutes of wall time and 659 CPU-minutes. The first circuit's cancel bench took 18.5 to 23.9 CPU-minutes a corner. A run of the tune bench with Magic's unmerged extraction took 5.4 times its schematic time, before layout/extract.tcl merged the fingers.
