@@ -198,7 +198,7 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - possible false pass, and lost suppression near the band's edge
      - The lock check refuses a final vtune outside the tracking window. The loop filter's divider switch is regular-Vt, which removes 2 to 3 uA of leak into vtune at ff_hot, and the pump's offset and compliance are fixed as WC-1 says. The detector bench prints its locked null at 1.50, 1.60 and 1.70 GHz.
      - measurement tests ``lock_refuses_vtune_outside_window``, ``lock_window_edges`` and ``lock_window_garbled``; filter bench (project rows ``filter_zero`` and ``filter_leak``); detector bench (``null_spread_deg``, project row ``detector_null_spread``); ``make band-edges`` in the datasheet
-     - open: the lock check refuses a vtune outside the window, and the leak and the pump's compliance are fixed; the null still moves 17.3 to 20.6 degrees over the band (listed in signoff/pending, one attempt on the detector bench in doc/records), and make band-edges ran at ff_cold and ff_hot at 1.50 GHz only on this circuit (datasheet)
+     - open: the lock check refuses a vtune outside the window, and the leak and the pump's compliance are fixed; the null still moves 17.3 to 20.6 degrees over the band (listed in signoff/pending, one attempt on the detector bench in doc/records), and make band-edges locked inside the window at 1.50 and 1.70 GHz at every corner, 26.7 to 34.9 dB, four of its ten runs after a rerun (datasheet)
    * - PR-2
      - Varactor groups that meet a fifth of the peak slope at the thresholds still let the loop gain vary about 5:1, and the spread curve moves capacitance swing outside the search thresholds.
      - loses margin in dwell, settling and overlap

@@ -121,17 +121,17 @@ Every figure below comes from one run, `signoff run` on both configurations insi
 
 ### Band edges
 
-`make band-edges` runs the cancel bench with the interferer at 1.50 and 1.70 GHz at every corner, each with its own preset, trim and lock (transistors, ilo_core extracted, -35 dBm). It ran on commit c6e3cae's circuit in three batches beside the CI run (benches/band_edges.sh with CORNERS and EDGES set), and its summary lines are copied here. A rerun is the cancel bench's fall-back when the first locked run still moves; the power row, judged at tt alone, read 40.2 mW at ff_hot and 1.50 GHz.
+`make band-edges` runs the cancel bench with the interferer at 1.50 and 1.70 GHz at every corner, each with its own preset, trim and lock (transistors, ilo_core extracted, -35 dBm). It ran on commit c6e3cae's circuit in four batches, beside the CI run and after it (benches/band_edges.sh with CORNERS and EDGES set), and its summary lines are copied here. A rerun is the cancel bench's fall-back when the first locked run still moves; the power row, judged at tt alone, read 40.2 mW at ff_hot and 1.50 GHz.
 
 | corner | 1.50 GHz: suppression, copy, vtune, code | 1.70 GHz: suppression, copy, vtune, code |
 |---|---|---|
-| tt | @TT15@ | 32.12 dB, -1.36 deg, 0.955 V, code 5 |
+| tt | 28.94 dB, -1.54 deg, 0.717 V, code 9, after a rerun | 32.12 dB, -1.36 deg, 0.955 V, code 5 |
 | ss_cold | 34.91 dB, -0.95 deg, 0.647 V, code 8 | 31.89 dB, -1.05 deg, 0.632 V, code 4 |
-| ss_hot | @SSH15@ | 26.67 dB, -2.42 deg, 0.678 V, code 4 |
+| ss_hot | 31.08 dB, -1.52 deg, 0.699 V, code 9, after a rerun | 26.67 dB, -2.42 deg, 0.678 V, code 4 |
 | ff_cold | 31.96 dB, -1.24 deg, 0.855 V, code 9 | 33.96 dB, -1.04 deg, 0.842 V, code 6 |
 | ff_hot | 28.70 dB, -0.35 deg, 0.706 V, code 9, after a rerun | 31.09 dB, -1.54 deg, 0.936 V, code 6, after a rerun |
 
-Every final vtune lies inside the tracking window (0.2 to 0.8 vdd). On the circuit before the new charge pump and the varactor groups the same target refused the lock at ff_cold and 1.50 GHz, where vtune ran down to 0.099 V, and left vtune creeping at ff_hot and 1.50 GHz (design notes).
+Every run locked with its final vtune inside the tracking window (0.2 to 0.8 vdd). The first locked run needed its rerun at 1.50 GHz at tt, ss_hot and ff_hot and at 1.70 GHz at ff_hot, where the loop is slowest. On the circuit before the new charge pump and the varactor groups the same target refused the lock at ff_cold and 1.50 GHz, where vtune ran down to 0.099 V, and left vtune creeping at ff_hot and 1.50 GHz (design notes).
 
 ## Comparison with the published design
 
@@ -140,7 +140,7 @@ The published design was measured on a chip in a 0.18 um process. kaplock's figu
 | quantity | published design, measured | kaplock | note |
 |---|---|---|---|
 | interferer band | 1.35 to 1.56 GHz | 1.50 to 1.70 GHz | kaplock's bank and band search cover the band at every corner |
-| suppression of a single tone | better than 20 dB for most frequencies at -20 to -25 dBm, 10 to 20 dB at -30 dBm, 5 to 10 dB at -15 dBm | 28.3 to 35.3 dB at -35 dBm at 1.60 GHz (transistors, every corner, and 21.0 to 36.6 dB over five mismatch samples), 26.7 to 34.0 dB at 1.50 and 1.70 GHz (make band-edges), 4.7 to 23.9 dB over -40 to -30 dBm at one trim code (model, tt) | the published chip chose its best setting at each frequency and level |
+| suppression of a single tone | better than 20 dB for most frequencies at -20 to -25 dBm, 10 to 20 dB at -30 dBm, 5 to 10 dB at -15 dBm | 28.3 to 35.3 dB at -35 dBm at 1.60 GHz (transistors, every corner, and 21.0 to 36.6 dB over five mismatch samples), 26.7 to 34.9 dB at 1.50 and 1.70 GHz (make band-edges), 4.7 to 23.9 dB over -40 to -30 dBm at one trim code (model, tt) | the published chip chose its best setting at each frequency and level |
 | gain | about 18 dB power gain | 20.6 to 24.7 dB voltage gain from half the source EMF at 1.3 and 1.9 GHz, loop locked, every corner | kaplock drives a 2 kohm mixer load, not 50 ohm |
 | noise figure | 3.9 to 4.5 dB, aux path off, with a balun of about 1 dB | 3.20 to 5.34 dB at 1.3 GHz from .noise, aux path off, no balun, every corner | |
 | cancellation time | cancellation evaluated 5.6 us into a simulation of the whole loop | at most 3.84 us from reset, band search included (model, every corner) | |
