@@ -2,7 +2,7 @@
 
 In lock the copy reaches the summing output through injection_buffer and the summing load, which turn it by 14.6 to 17.5 degrees more at 1.70 GHz than at 1.50 GHz, while the detector's LO came from the tank through one C-R and the limiter. The locked null therefore followed the copy's phase and moved 17.3 to 20.6 degrees over the band (detector bench, schematic, every corner). The LO path needs about 250 ps more group delay than the locked signal path, and one RC pole gives at most about 50 ps at 1.6 GHz.
 
-phase_detector now takes its locked LO from a delay line of six CML stages (50 uA each, 9.8 kohm loads, switched on by sense together with en), fed from the tank through a C-R section and with a second C-R section between stages 3 and 4. The two C-R sections lead by about 75 degrees each with little delay, which sets the locked null near zero at 1.6 GHz. The limiter's first stage has a second pair, crossed and selected by sense like the signal stage's two pairs, that takes the line's output in lock. The acquisition LO keeps its own C-R and pair, so acquisition still matches the node A signal path. The idle locked pair loads the limiter's first stage, so the MOS capacitors on the signal's first stage went from 3.2 to 9 fF (l = 0.37 to 1.06 um) to keep the two chains alike. The stages switch, so their delay follows their loads rather than the LO's amplitude, and their poly loads and gate capacitance lag most at the slow and hot corners, as the copy path does.
+In this attempt phase_detector takes its locked LO from a delay line of six CML stages (50 uA each, 9.8 kohm loads, switched on by sense together with en), fed from the tank through a C-R section and with a second C-R section between stages 3 and 4. The two C-R sections lead by about 75 degrees each with little delay, which sets the locked null near zero at 1.6 GHz. The limiter's first stage has a second pair, crossed and selected by sense like the signal stage's two pairs, that takes the line's output in lock. The acquisition LO keeps its own C-R and pair, so acquisition still matches the node A signal path. The idle locked pair loads the limiter's first stage, so the MOS capacitors on the signal's first stage went from 3.2 to 9 fF (l = 0.37 to 1.06 um) to keep the two chains alike. The stages switch, so their delay follows their loads rather than the LO's amplitude, and their poly loads and gate capacitance lag most at the slow and hot corners, as the copy path does.
 
 The detector bench gave (schematic, runs `det_<corner>_a1`):
 
