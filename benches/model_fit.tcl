@@ -840,8 +840,8 @@ proc fit::loop_filter {} {
     }
 
     # Fit a cubic in vtune/vdd - 0.5 to the current that the filter leaks into vtune with the
-    # preset low, through both pins, because C1's share reaches vtune through R1. The preset's
-    # switches and divider leak microamperes at the fast hot corner.
+    # preset low, through both pins, because C1's share reaches vtune through R1. An lvt switch
+    # in the divider once leaked microamperes here at the fast hot corner.
     set plot [lindex $plots 3]
     set levels [raw::vector $plot v(hold)]
     set leaks [lmap vtune [raw::vector $plot i(vvtune)] capacitor [raw::vector $plot i(vc1)] {expr {$vtune + $capacitor}}]
