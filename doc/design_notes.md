@@ -121,6 +121,10 @@ The last law was chosen from a fit of the exponent against the units' current, a
 
 **ngspice ran on two threads.** The Tcl benches ran ngspice from the project's root, where no .spiceinit sets num_threads, and a locked run used about two cores (hand timing of run `locked_10`, 55 s of wall time and 106 s of CPU). top::setup now writes a .spiceinit with num_threads=1 into each run folder and runs ngspice there.
 
+**Bench time-outs under shared cores.** A sign-off run beside other simulations stopped the cancel bench at tt and at mismatch sample 2 at its 40 minute time-out, and would have stopped the tune bench at ff_cold at 45 minutes, because 600 ns locked runs and the tune bench's 1 us step-creep run made them two to three times longer than the time-outs were set for (signoff run of 61a591d, ten simulations on eight cores). The time-outs are now 80 minutes for cancel, 75 for tune and 60 for model and handover; the benches themselves were not made shorter.
+
+**The filter's leak at the window's top.** The filter bench reads its leak from the model's cubic, 0.46 nA at ff_hot, while the swept point at 0.8 vdd reads 0.66 nA (filter bench's raw file, ff_hot). Reading the swept points through fit::largest_within dropped that point, whose voltage rounds just above 0.8 vdd, so the bench keeps the cubic; both lie far under the row's 10 nA.
+
 **Stretch rows cannot be pending.** The model's two stretch rows stood in signoff/pending, and signoff refused them because a stretch row gates nothing (CI run of commit 83eeb76). They are now listed under a project key. The trim step's out_of_reach names record files (doc/records), not text.
 
 ## Crossed corners
