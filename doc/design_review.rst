@@ -1,7 +1,7 @@
 Design review of the kaplock plan
 =================================
 
-The plan was reviewed before any circuit was designed, by hand calculation only. Each row gives the failing case that was shown, its severity, the fix that the design carries, and the run that covers it. Findings DR-1 to DR-11 come from the first review. Findings SR-1 and SR-2 come from a second reading of the plan. Findings FC-1 to FC-14 come from the review of the first circuit on transistors, and their runs are those of the sign-off run that the README's results table names. Findings WC-1, WC-3, WC-4 and WC-9 come from the review of the whole circuit, and PR-2 from the review of the revised plan; their runs are those of the same sign-off run (CI run of c6e3cae) unless the row names another. Status is ``done`` where the covering run exists and passes, ``open`` where it does not exist yet or misses.
+The plan was reviewed before any circuit was designed, by hand calculation only. Each row gives the failing case that was shown, its severity, the fix that the design carries, and the run that covers it. Findings DR-1 to DR-11 come from the first review. Findings SR-1 and SR-2 come from a second reading of the plan. Findings FC-1 to FC-14 come from the review of the first circuit on transistors, and their runs are those of the sign-off run that the README's results table names. Findings WC-1, WC-3, WC-4 and WC-9 come from the review of the whole circuit, PR-2 from the review of the revised plan, and DS-1 from a reading of the datasheet against the benches; their runs are those of the same sign-off run (CI run of c6e3cae) unless the row names another. Status is ``done`` where the covering run exists and passes, ``open`` where it does not exist yet or misses.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,9 @@ The plan was reviewed before any circuit was designed, by hand calculation only.
      - Slope within 2:1 over the search window and at least a third of its peak at the tracking thresholds, the varactor and its coupling MIMs grown for the overlap, the centring figure read at half the capacitance swing, the dwell and settling counted at the lowest slope (design notes).
      - tune bench at every corner (project rows ``slope_ratio``, ``edge_slope_ratio``, ``tuning_overlap``, ``varactor_centring``)
      - done for the slopes, the overlap and the centring; the recount at the lowest slope, in the design notes, finds the search dwell and the lock dwell short at ff_hot (listed in signoff/pending with the acquisition crossover)
+   * - DS-1
+     - A grounded balun centre tap pulls rf_inp and rf_inn off lna_input's bias; a floating secondary leaves its common-mode loop less margin.
+     - misleads a user
+     - The ports table and the margin row state the drive.
+     - noise and stability benches
+     - done

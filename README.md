@@ -45,7 +45,7 @@ All figures below come from one run, `signoff run` on both configurations inside
 | highest tuning frequency (extracted core) | at least 1.75 GHz | 1.865 GHz | 1.823 GHz | 1.812 GHz | 1.920 GHz | 1.904 GHz | schematic, ilo_core extracted | met |
 | overlap of adjacent codes (extracted core) | at least 10 MHz | 29.4 MHz | 23.1 MHz | 18.2 MHz | 41.4 MHz | 35.2 MHz | schematic, ilo_core extracted | met |
 | oscillator start-up (extracted core) | at most 200 ns | 118.5 ns | 133.9 ns | 180.3 ns | 86.9 ns | 108.9 ns | schematic, ilo_core extracted | met |
-| LNA feedback phase margin, worst loop | at least 45 deg | 146.7 deg | 136.9 deg | 148.2 deg | 144.4 deg | 149.4 deg | schematic, ilo_core extracted | met |
+| LNA feedback phase margin, worst loop, each input returned to ground through 50 ohm and 100 pF in series (a floating balun secondary leaves the common-mode loop less margin; that case was not run) | at least 45 deg | 146.7 deg | 136.9 deg | 148.2 deg | 144.4 deg | 149.4 deg | schematic, ilo_core extracted | met |
 | lock time from reset, 1.50 to 1.70 GHz, band search included | at most 4 us | 2.89 us | 3.05 us | 3.12 us | 2.13 us | 3.84 us | model | met |
 | phase margin of the phase-alignment loop in lock | at least 45 deg | 115.4 deg | 80.4 deg | 116.8 deg | 109.8 deg | 107.0 deg | model | met |
 | model against transistors, suppression | at most 3 dB | 1.7 dB | 2.3 dB | 3.5 dB | 1.3 dB | 0.1 dB | model and schematic, ilo_core extracted | unmet at ss_hot |
