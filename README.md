@@ -31,7 +31,7 @@ rf_inp/n --->| lna_input |---+--->| lna_sum |-------+---------------------> out_
 
 ## Results
 
-All figures below come from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit c6e3cae (2026-12-21, empty HOME, `102 passed, 0 failed`). In the benches of the whole macro, ilo_core is simulated as extracted from its drawn layout (parasitic capacitance, parallel fingers merged) and every other block is on its schematic with estimated wire loads, so signoff prints these rows as met "on the schematic". The block benches (feedthrough, detector, trim, pump, filter) hold no oscillator core and are schematic only. The model rows come from the system model, fitted at each corner from block runs of the same netlists, and the agreement row sets it against one transistor cancellation at the model's own codes. The logic rows come from the RTL beside the model, and the flow rows from the routed logic at the kit's slow and fast Liberty. The source column says which. The mismatch run has five fixed-seed samples at tt.
+All figures below come from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit 72ba825 (2026-12-21, empty HOME, nothing else running, `102 passed, 0 failed`). In the benches of the whole macro, ilo_core is simulated as extracted from its drawn layout (parasitic capacitance, parallel fingers merged) and every other block is on its schematic with estimated wire loads, so signoff prints these rows as met "on the schematic". The block benches (feedthrough, detector, trim, pump, filter) hold no oscillator core and are schematic only. The model rows come from the system model, fitted at each corner from block runs of the same netlists, and the agreement row sets it against one transistor cancellation at the model's own codes. The logic rows come from the RTL beside the model, and the flow rows from the routed logic at the kit's slow and fast Liberty. The source column says which. The mismatch run has five fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ All figures below come from one run, `signoff run` on both configurations inside
 | lowest tuning frequency (extracted core) | at most 1.45 GHz | 1.349 GHz | 1.295 GHz | 1.295 GHz | 1.408 GHz | 1.406 GHz | schematic, ilo_core extracted | met |
 | highest tuning frequency (extracted core) | at least 1.75 GHz | 1.865 GHz | 1.823 GHz | 1.812 GHz | 1.920 GHz | 1.904 GHz | schematic, ilo_core extracted | met |
 | overlap of adjacent codes (extracted core) | at least 10 MHz | 29.4 MHz | 23.1 MHz | 18.2 MHz | 41.4 MHz | 35.2 MHz | schematic, ilo_core extracted | met |
-| oscillator start-up (extracted core) | at most 200 ns | 118.5 ns | 133.9 ns | 180.3 ns | 86.9 ns | 108.9 ns | schematic, ilo_core extracted | met |
+| oscillator start-up (extracted core) | at most 200 ns | 118.4 ns | 133.6 ns | 179.9 ns | 86.9 ns | 108.9 ns | schematic, ilo_core extracted | met |
 | LNA feedback phase margin, worst loop, each input returned to ground through 50 ohm and 100 pF in series (a floating balun secondary leaves the common-mode loop less margin; that case was not run) | at least 45 deg | 146.7 deg | 136.9 deg | 148.2 deg | 144.4 deg | 149.4 deg | schematic, ilo_core extracted | met |
 | lock time from reset, 1.50 to 1.70 GHz, band search included | at most 4 us | 2.89 us | 3.05 us | 3.12 us | 2.13 us | 3.84 us | model | met |
 | phase margin of the phase-alignment loop in lock | at least 45 deg | 115.4 deg | 80.4 deg | 116.8 deg | 109.8 deg | 107.0 deg | model | met |
@@ -64,7 +64,7 @@ All figures below come from one run, `signoff run` on both configurations inside
 | vtune at half the varactor's swing, from mid-window (own row) | at most 0.1 vdd | 0.018 | 0.022 | 0.023 | 0.011 | 0.013 | schematic, ilo_core extracted | met |
 | least over greatest slope in the search window (own row) | at least 0.5 | 0.866 | 0.803 | 0.852 | 0.690 | 0.892 | schematic, ilo_core extracted | met |
 | slope at the weaker tracking threshold over the peak (own row) | at least 0.333 | 0.534 | 0.536 | 0.607 | 0.425 | 0.552 | schematic, ilo_core extracted | met |
-| tank's drift from 20 ns to 1 us after a 0.05 vdd vtune step (own row) | at most 0.3 MHz | 0.071 MHz | 0.088 MHz | 0.052 MHz | 0.090 MHz | 0.035 MHz | schematic, ilo_core extracted | met |
+| tank's drift from 20 ns to 1 us after a 0.05 vdd vtune step (own row) | at most 0.3 MHz | 0.072 MHz | 0.063 MHz | 0.048 MHz | 0.091 MHz | 0.023 MHz | schematic, ilo_core extracted | met |
 | main-path flatness, 1.0 to 2.0 GHz (own row) | at most 3 dB | 2.39 dB | 2.37 dB | 2.35 dB | 2.24 dB | 2.31 dB | schematic, ilo_core extracted | met |
 | detector gain ratio, uncancelled to residual (own row) | at most 2 | 1.06 | 1.13 | 1.03 | 1.05 | 1.00 | schematic (detector bench) | met |
 | detector acquisition error (own row) | at most 3 deg | 0.90 deg | 2.31 deg | 2.27 deg | 0.86 deg | 0.09 deg | schematic (detector bench) | met |
@@ -78,7 +78,7 @@ All figures below come from one run, `signoff run` on both configurations inside
 | trim range of injection_buffer (own row) | at least 9 dB | 9.10 dB | 9.07 dB | 9.10 dB | 9.24 dB | 9.29 dB | schematic (injection_buffer) | met |
 | largest trim step (own row) | at most 0.6 dB | 0.655 dB | 0.651 dB | 0.675 dB | 0.673 dB | 0.663 dB | schematic (injection_buffer) | out of reach |
 
-The drawn core alone (`signoff run signoff/ilo_core.toml`, same CI run) ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and its core bench at every corner; the varactor groups and their coupling MIMs bring its area to 0.157 mm2. The planted faults were caught: the LNA's load (noise figure), the drawn core (LVS), band_select's retry (logic bench) and the loop filter's zero resistor, now read by the filter bench's zero from the block alone instead of the model's loop phase margin at five corners. The run took 113.5 minutes of wall time and 659 CPU-minutes on 8 cores, with two cancel runs of make band-edges beside it for most of its length; the tune bench (48 to 52 minutes a corner, summed from its ngspice runs' logged times), the model bench (35 to 43) and the cancel bench (19 to 33 an instance) take most of it, against 95 minutes for the CI run of 2f9feef. The tune bench also prints the shift from acquisition to lock, -6.8 to -13.7 MHz, and the cancel bench the copy's phase against the main path at the chosen code, -1.52 to -0.69 degrees over the corners and -2.63 to +5.04 degrees over the samples. The first locked run needed its rerun at ff_hot and at sample 2, where vtune still moved more than 2 mV over its window 400 ns after the preset. The verdict of the macro's run is SIGNOFF OPEN: every open item is listed with its reason in signoff/pending, which the test command prints. The trim step is unmet at every corner and stands out of reach with four recorded attempts in doc/records. The model's agreement with the transistors is unmet at ss_hot, from a 0.2 dB difference in the copy's amplitude. The detector's locked null spread is unmet, with one attempt recorded that is not yet in the netlist. The stretch rows are printed and gate nothing: suppression at typical is met, and the level range is not, as the design review predicted.
+The drawn core alone (`signoff run signoff/ilo_core.toml`, same CI run) ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and its core bench at every corner; the varactor groups and their coupling MIMs bring its area to 0.157 mm2. The planted faults were caught: the LNA's load (noise figure), the drawn core (LVS), band_select's retry (logic bench) and the loop filter's zero resistor, now read by the filter bench's zero from the block alone instead of the model's loop phase margin at five corners. The run took 38.7 minutes of wall time and 247 CPU-minutes on 8 cores with nothing else running; the tune bench (12.9 to 14.3 minutes a corner, summed from its ngspice runs' logged times), the cancel bench (5.6 to 10.0 an instance) and the handover (9.5) take most of it. The CI run of c6e3cae, on the same circuit with two cancel runs of make band-edges beside it, took 113.5 minutes. Every figure of that run repeated here except two read from the oscillator's transients: the start-up, then 118.5, 133.9 and 180.3 ns at tt, ss_cold and ss_hot, and the step creep, then 0.035 to 0.090 MHz. Two Magic runs of the same script wrote the extracted core's elements in different orders, with the same count and total capacitance, which is the likely cause (signoff/pending). The tune bench also prints the shift from acquisition to lock, -6.8 to -13.7 MHz, and the cancel bench the copy's phase against the main path at the chosen code, -1.52 to -0.69 degrees over the corners and -2.63 to +5.04 degrees over the samples. The first locked run needed its rerun at ff_hot and at sample 2, where vtune still moved more than 2 mV over its window 400 ns after the preset. The verdict of the macro's run is SIGNOFF OPEN: every open item is listed with its reason in signoff/pending, which the test command prints. The trim step is unmet at every corner and stands out of reach with four recorded attempts in doc/records. The model's agreement with the transistors is unmet at ss_hot, from a 0.2 dB difference in the copy's amplitude. The detector's locked null spread is unmet, with one attempt recorded that is not yet in the netlist. The stretch rows are printed and gate nothing: suppression at typical is met, and the level range is not, as the design review predicted.
 
 ## Set-up
 

@@ -72,7 +72,7 @@ The copy's amplitude is set by the oscillator, not by the interferer, so one tri
 
 ## Results
 
-Every figure below comes from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit c6e3cae, which ended `102 passed, 0 failed`. The macro's verdict is SIGNOFF OPEN, with the trim step, the model's agreement at ss_hot and the detector's null spread on signoff/pending, and the drawn core's is SIGNOFF PASS. The source column says whether a figure comes from transistors with ilo_core extracted from its drawn layout and every other block on its schematic, from a block on its schematic alone, from the system model fitted at the same corner, or from the RTL and the routed logic.
+Every figure below comes from one run, `signoff run` on both configurations inside `.ci/run` on a clean clone of commit 72ba825, which ended `102 passed, 0 failed`. The macro's verdict is SIGNOFF OPEN, with the trim step, the model's agreement at ss_hot and the detector's null spread on signoff/pending, and the drawn core's is SIGNOFF PASS. The source column says whether a figure comes from transistors with ilo_core extracted from its drawn layout and every other block on its schematic, from a block on its schematic alone, from the system model fitted at the same corner, or from the RTL and the routed logic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Every figure below comes from one run, `signoff run` on both configurations insi
 | lowest tuning frequency (extracted core) | at most 1.45 GHz | 1.349 GHz | 1.295 GHz | 1.295 GHz | 1.408 GHz | 1.406 GHz | schematic, ilo_core extracted | met |
 | highest tuning frequency (extracted core) | at least 1.75 GHz | 1.865 GHz | 1.823 GHz | 1.812 GHz | 1.920 GHz | 1.904 GHz | schematic, ilo_core extracted | met |
 | overlap of adjacent codes (extracted core) | at least 10 MHz | 29.4 MHz | 23.1 MHz | 18.2 MHz | 41.4 MHz | 35.2 MHz | schematic, ilo_core extracted | met |
-| oscillator start-up (extracted core) | at most 200 ns | 118.5 ns | 133.9 ns | 180.3 ns | 86.9 ns | 108.9 ns | schematic, ilo_core extracted | met |
+| oscillator start-up (extracted core) | at most 200 ns | 118.4 ns | 133.6 ns | 179.9 ns | 86.9 ns | 108.9 ns | schematic, ilo_core extracted | met |
 | LNA feedback phase margin, worst loop, each input returned to ground through 50 ohm and 100 pF in series (a floating balun secondary leaves the common-mode loop less margin; that case was not run) | at least 45 deg | 146.7 deg | 136.9 deg | 148.2 deg | 144.4 deg | 149.4 deg | schematic, ilo_core extracted | met |
 | lock time from reset, 1.50 to 1.70 GHz, band search included | at most 4 us | 2.89 us | 3.05 us | 3.12 us | 2.13 us | 3.84 us | model | met |
 | phase margin of the phase-alignment loop in lock | at least 45 deg | 115.4 deg | 80.4 deg | 116.8 deg | 109.8 deg | 107.0 deg | model | met |
@@ -105,7 +105,7 @@ Every figure below comes from one run, `signoff run` on both configurations insi
 | vtune at half the varactor's swing, from mid-window (own row) | at most 0.1 vdd | 0.018 | 0.022 | 0.023 | 0.011 | 0.013 | schematic, ilo_core extracted | met |
 | least over greatest slope in the search window (own row) | at least 0.5 | 0.866 | 0.803 | 0.852 | 0.690 | 0.892 | schematic, ilo_core extracted | met |
 | slope at the weaker tracking threshold over the peak (own row) | at least 0.333 | 0.534 | 0.536 | 0.607 | 0.425 | 0.552 | schematic, ilo_core extracted | met |
-| tank's drift from 20 ns to 1 us after a 0.05 vdd vtune step (own row) | at most 0.3 MHz | 0.071 MHz | 0.088 MHz | 0.052 MHz | 0.090 MHz | 0.035 MHz | schematic, ilo_core extracted | met |
+| tank's drift from 20 ns to 1 us after a 0.05 vdd vtune step (own row) | at most 0.3 MHz | 0.072 MHz | 0.063 MHz | 0.048 MHz | 0.091 MHz | 0.023 MHz | schematic, ilo_core extracted | met |
 | main-path flatness, 1.0 to 2.0 GHz (own row) | at most 3 dB | 2.39 dB | 2.37 dB | 2.35 dB | 2.24 dB | 2.31 dB | schematic, ilo_core extracted | met |
 | detector gain ratio, uncancelled to residual (own row) | at most 2 | 1.06 | 1.13 | 1.03 | 1.05 | 1.00 | schematic (detector bench) | met |
 | detector acquisition error (own row) | at most 3 deg | 0.90 deg | 2.31 deg | 2.27 deg | 0.86 deg | 0.09 deg | schematic (detector bench) | met |
@@ -121,7 +121,7 @@ Every figure below comes from one run, `signoff run` on both configurations insi
 
 ### Band edges
 
-`make band-edges` runs the cancel bench with the interferer at 1.50 and 1.70 GHz at every corner, each with its own preset, trim and lock (transistors, ilo_core extracted, -35 dBm). It ran on commit c6e3cae's circuit in four batches, beside the CI run and after it (benches/band_edges.sh with CORNERS and EDGES set), and its summary lines are copied here. A rerun is the cancel bench's fall-back when the first locked run still moves; the power row, judged at tt alone, read 40.2 mW at ff_hot and 1.50 GHz.
+`make band-edges` runs the cancel bench with the interferer at 1.50 and 1.70 GHz at every corner, each with its own preset, trim and lock (transistors, ilo_core extracted, -35 dBm). It ran on commit c6e3cae's circuit in four batches, beside the CI run of that commit and after it (benches/band_edges.sh with CORNERS and EDGES set), and its summary lines are copied here. A rerun is the cancel bench's fall-back when the first locked run still moves; the power row, judged at tt alone, read 40.2 mW at ff_hot and 1.50 GHz.
 
 | corner | 1.50 GHz: suppression, copy, vtune, code | 1.70 GHz: suppression, copy, vtune, code |
 |---|---|---|
@@ -165,7 +165,7 @@ model/kaplock.va holds the tank's complex envelope in a frame that turns at the 
 
 The model bench (benches/model.tcl) fits every parameter at its corner from runs of the blocks, with ilo_core extracted. It trims the gain code, sweeps the interferer from 1.50 to 1.70 GHz in 10 MHz steps and 2 MHz to each side of every code edge, sweeps the level, steps the interferer by 50 MHz and cycles aux_en after lock, linearises the loop in acquisition, along the ramp, at the sense step and in lock, and runs one transistor cancellation at its own codes for the agreement row. model/defaults.tcl writes the typical fit into the model's defaults, which the logic bench uses.
 
-The model bench prints these figures besides its rows (CI run of commit c6e3cae, model fitted at each corner). Crossovers and margins come from .ac runs of the model with the loop broken at the varactor's control, around operating points taken from a handover run at the trimmed codes. The ramp's worst margin is taken over five points of the tail's share around the threshold of oscillation. The pump's offset is the fitted cubic at the tracking window's thresholds, and the copy's phase is that of the transistor run and of the model at the same bank and gain codes.
+The model bench prints these figures besides its rows (CI run of commit 72ba825, model fitted at each corner). Crossovers and margins come from .ac runs of the model with the loop broken at the varactor's control, around operating points taken from a handover run at the trimmed codes. The ramp's worst margin is taken over five points of the tail's share around the threshold of oscillation. The pump's offset is the fitted cubic at the tracking window's thresholds, and the copy's phase is that of the transistor run and of the model at the same bank and gain codes.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
