@@ -78,7 +78,7 @@ All figures below come from one run, `signoff run` on both configurations inside
 | trim range of injection_buffer (own row) | at least 9 dB | 9.10 dB | 9.07 dB | 9.10 dB | 9.24 dB | 9.29 dB | schematic (injection_buffer) | met |
 | largest trim step (own row) | at most 0.6 dB | 0.655 dB | 0.651 dB | 0.675 dB | 0.673 dB | 0.663 dB | schematic (injection_buffer) | out of reach |
 
-The drawn core alone (`signoff run signoff/ilo_core.toml`, same CI run) ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and its core bench at every corner; the varactor groups and their coupling MIMs bring its area to 0.157 mm2. The planted faults were caught: the LNA's load (noise figure), the drawn core (LVS), band_select's retry (logic bench) and the loop filter's zero resistor, now read by the filter bench's zero from the block alone instead of the model's loop phase margin at five corners. The run took 38.7 minutes of wall time and 247 CPU-minutes on 8 cores with nothing else running; the tune bench (12.9 to 14.3 minutes a corner, summed from its ngspice runs' logged times), the cancel bench (5.6 to 10.0 an instance) and the handover (9.5) take most of it. The CI run of c6e3cae, on the same circuit with two cancel runs of make band-edges beside it, took 113.5 minutes. Every figure of that run repeated here except two read from the oscillator's transients: the start-up, then 118.5, 133.9 and 180.3 ns at tt, ss_cold and ss_hot, and the step creep, then 0.035 to 0.090 MHz. Two Magic runs of the same script wrote the extracted core's elements in different orders, with the same count and total capacitance, which is the likely cause (signoff/pending). The tune bench also prints the shift from acquisition to lock, -6.8 to -13.7 MHz, and the cancel bench the copy's phase against the main path at the chosen code, -1.52 to -0.69 degrees over the corners and -2.63 to +5.04 degrees over the samples. The first locked run needed its rerun at ff_hot and at sample 2, where vtune still moved more than 2 mV over its window 400 ns after the preset. The verdict of the macro's run is SIGNOFF OPEN: every open item is listed with its reason in signoff/pending, which the test command prints. The trim step is unmet at every corner and stands out of reach with four recorded attempts in doc/records. The model's agreement with the transistors is unmet at ss_hot, from a 0.2 dB difference in the copy's amplitude. The detector's locked null spread is unmet, with one attempt recorded that is not yet in the netlist. The stretch rows are printed and gate nothing: suppression at typical is met, and the level range is not, as the design review predicted.
+The drawn core alone (`signoff run signoff/ilo_core.toml`, same CI run) ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and its core bench at every corner; the varactor groups and their coupling MIMs bring its area to 0.157 mm2. The planted faults were caught: the LNA's load (noise figure), the drawn core (LVS), band_select's retry (logic bench) and the loop filter's zero resistor, now read by the filter bench's zero from the block alone instead of the model's loop phase margin at five corners. The run took 38.7 minutes of wall time and 247 CPU-minutes on 8 cores with nothing else running; the tune bench (12.9 to 14.3 minutes a corner, summed from its ngspice runs' logged times), the cancel bench (5.6 to 10.0 an instance) and the handover (9.5) take most of it. The CI run of c6e3cae, on the same circuit with two cancel runs of make band-edges beside it, took 113.5 minutes. Every figure of that run repeated here except the oscillator's start-up and step creep, which move with the order in which Magic writes the extracted core (signoff/pending, extraction_order). The tune bench also prints the shift from acquisition to lock, -6.8 to -13.7 MHz, and the cancel bench the copy's phase against the main path at the chosen code, -1.52 to -0.69 degrees over the corners and -2.63 to +5.04 degrees over the samples. The first locked run needed its rerun at ff_hot and at sample 2, where vtune still moved more than 2 mV over its window 400 ns after the preset. The verdict of the macro's run is SIGNOFF OPEN: every open item is listed with its reason in signoff/pending, which the test command prints. The trim step is unmet at every corner and stands out of reach with four recorded attempts in doc/records. The model's agreement with the transistors is unmet at ss_hot, from a 0.2 dB difference in the copy's amplitude. The detector's locked null spread is unmet, with one attempt recorded that is not yet in the netlist. The stretch rows are printed and gate nothing: suppression at typical is met, and the level range is not, as the design review predicted.
 
 ## Set-up
 
